@@ -1,0 +1,17 @@
+CAM energy bench: analog supply energy per search at 50 MHz, seeded random keys, preloaded cells
+.include benches/macro.inc
+.model cam_ctrl_vvp d_cosim simulation="ivlng" delay=0.2n sim_args=["$ROOT/build/rtl/cam_ctrl.vvp"]
+.include benches/harness.inc
+.include benches/energy_stim.inc
+
+.ic v(xdut.xcore.xdet.q)=0 v(xdut.xcore.xdet.qb)={vdd}
+
+.control
+set wr_singlescale
+set wr_vecnames
+save vdda#branch
+run
+let ivdda = vdda#branch
+wrdata energy.dat ivdda
+.endc
+.end

@@ -1,0 +1,20 @@
+CAM standby bench: analog supply current with the clock stopped low
+.include benches/macro.inc
+.model cam_ctrl_vvp d_cosim simulation="ivlng" delay=0.2n sim_args=["$ROOT/build/rtl/cam_ctrl.vvp"]
+.include benches/harness.inc
+.include benches/standby_stim.inc
+
+* the detector starts tripped, as a search leaves it, with its inner nodes at mid-rail,
+* the worst place for a stage left floating
+.ic v(xdut.xcore.xdet.q)=0 v(xdut.xcore.xdet.qb)={vdd}
+.ic v(xdut.xcore.xdet.d1)={vdd/2} v(xdut.xcore.xdet.x)={vdd/2} v(xdut.xcore.xdet.y)={vdd/2} v(xdut.xcore.xdet.s)={vdd/2}
+
+.control
+set wr_singlescale
+set wr_vecnames
+save vdda#branch
+run
+let ivdda = vdda#branch
+wrdata standby.dat ivdda
+.endc
+.end
