@@ -36,8 +36,10 @@ sim: rtl
 	tools/spice_run benches/function.sp tt > /dev/null
 	SIGNOFF_VDD=1.8 $(PYTHON) benches/measure.py function --dir build/run/function-tt --table
 
+# A whole-macro run holds about 3 GB (the kit's binned models are copied into every device),
+# so six at a time fit in 24 GB.
 signoff: rtl
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run -j 6 $$config || exit 1; done
 
 check: rtl check-generated test signoff
 

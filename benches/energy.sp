@@ -10,6 +10,8 @@ CAM energy bench: analog supply energy per search at 50 MHz, seeded random keys,
 set wr_singlescale
 set wr_vecnames
 save vdda#branch
+* XSPICE parts set trtol to 1, which halves the time step everywhere; the analog circuit needs no such step
+set xtrtol=7
 run
 let ivdda = vdda#branch
 wrdata energy.dat ivdda

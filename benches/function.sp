@@ -13,6 +13,8 @@ set wr_vecnames
 save v(MATCH0) v(MATCH1) v(MATCH2) v(MATCH3) v(MATCH4) v(MATCH5) v(MATCH6) v(MATCH7)
 + v(MATCH8) v(MATCH9) v(MATCH10) v(MATCH11) v(MATCH12) v(MATCH13) v(MATCH14) v(MATCH15)
 + v(ADDR0) v(ADDR1) v(ADDR2) v(ADDR3) v(HIT)
+* XSPICE parts set trtol to 1, which halves the time step everywhere; the analog circuit needs no such step
+set xtrtol=7
 run
 let match0 = v(MATCH0)
 let match1 = v(MATCH1)

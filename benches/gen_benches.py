@@ -44,9 +44,11 @@ def spread_words(draw, count, avoid=()):
 class Schedule:
     """Clock edges and pin levels, cycle by cycle. Times in ns."""
 
-    def __init__(self, start):
+    def __init__(self, start, first_key=None):
         self.rise = start
         self.cycles = []
+        # the key before the first search; by default every bit changes at the first falling edge
+        self.first_key = first_key
 
     def cycle(self, key, we=0, waddr=0, wdata=0):
         """One cycle: write inputs held for its rising edge, then a search of key after its falling edge."""
@@ -92,9 +94,16 @@ class Schedule:
         def at_fall(cycle):
             return cycle["fall"]
 
-        lines.append("* key, changed at each falling edge")
+        lines.append("* key, changed at each falling edge; before the first search every bit differs")
+        first = self.cycles[0]["key"] ^ 0xFFFF if self.first_key is None else self.first_key
         for i in range(BITS):
-            lines += self.pwl(f"KEY{i}", stepped(lambda c: (c["key"] >> i) & 1, at_fall), f"KEY{i}")
+            levels = stepped(lambda c: (c["key"] >> i) & 1, at_fall)
+            levels[0] = (self.cycles[0]["fall"], levels[0][1])
+            if (first >> i) & 1 != levels[0][1]:
+                levels.insert(0, (0.0, (first >> i) & 1))
+            else:
+                levels[0] = (0.0, levels[0][1])
+            lines += self.pwl(f"KEY{i}", levels, f"KEY{i}")
         lines.append("* write enable, address and data, changed at the falling edge before their cycle")
         lines += self.pwl("WE", stepped(lambda c: c["we"], before_rise), "WE")
         for i in range(4):
@@ -102,6 +111,11 @@ class Schedule:
         for i in range(BITS):
             lines += self.pwl(f"WDATA{i}", stepped(lambda c: (c["wdata"] >> i) & 1, before_rise), f"WDATA{i}")
         return lines
+
+
+# The transient starts from .ic values with no operating point (uic): with the co-simulated controller
+# ngspice's mixed operating point takes a minute or more, and every bench starts in a stopped-clock pause
+# long enough for the inner nodes to settle.
 
 
 def preload(rows):
@@ -201,7 +215,7 @@ def function_bench():
     last_rise, end = schedule.end()
     stim = ["* function bench: cells start from garbage, then writes and searches"]
     stim += schedule.sources(last_rise)
-    stim += ["", f".tran 0.2n {end:.1f}n", "", "* cells start from garbage that every word differs from in two bits or more"]
+    stim += ["", f".tran 0.2n {end:.1f}n uic", "", "* cells start from garbage that every word differs from in two bits or more"]
     stim += preload(garbage)
     write_file(ROOT / "benches/function_stim.inc", stim)
 
@@ -233,7 +247,7 @@ def search_bench():
     last_rise, end = schedule.end()
     stim = ["* search bench: preloaded cells, three searches that change every key bit"]
     stim += schedule.sources(last_rise)
-    stim += ["", f".tran 0.05n {end:.1f}n", "", "* cells preloaded"] + preload(rows)
+    stim += ["", f".tran 0.05n {end:.1f}n uic", "", "* cells preloaded"] + preload(rows)
     write_file(ROOT / "benches/search_stim.inc", stim)
     write_file(ROOT / "tests/cases/search_cycles.txt", table, "#")
 
@@ -250,12 +264,12 @@ def energy_bench():
     last_rise, end = schedule.end()
     stim = ["* energy bench: preloaded cells, seeded random keys at 50 MHz"]
     stim += schedule.sources(last_rise)
-    stim += ["", f".tran 0.2n {end:.1f}n", "", "* cells preloaded"] + preload(rows)
+    stim += ["", f".tran 0.2n {end:.1f}n uic", "", "* cells preloaded"] + preload(rows)
     write_file(ROOT / "benches/energy_stim.inc", stim)
     first = schedule.cycles[1]["rise"]
     write_file(ROOT / "tests/cases/energy_keys.txt",
-               ["# cycle key; energy is averaged over whole cycles from the second rising edge",
-                f"# window_ns {first:.3f} {last_rise:.3f} searches {len(keys) - 1}"] +
+               ["# energy is averaged over whole cycles from the second rising edge to the last",
+                f"window_ns {first:.3f} {last_rise:.3f} searches {len(keys) - 1}", "# cycle key"] +
                [f"{n} 0x{key:04X}" for n, key in enumerate(keys)], "#")
 
 
@@ -267,7 +281,7 @@ def standby_bench():
     schedule.cycle(rows[2])
     stim = ["* standby bench: the clock stopped low after a trip, cells preloaded"]
     stim += schedule.sources(2000.0)
-    stim += ["", ".tran 0.5n 400n", "", "* cells preloaded"] + preload(rows)
+    stim += ["", ".tran 0.5n 400n uic", "", "* cells preloaded"] + preload(rows)
     write_file(ROOT / "benches/standby_stim.inc", stim)
     write_file(ROOT / "tests/cases/standby_window.txt",
                ["# the supply current is averaged over the last 100 ns of a 400 ns stop", "window_ns 300 400"], "#")

@@ -215,6 +215,7 @@ def window(cases):
 
 
 def energy(waves, cases, vdd):
+    # the case file also lists the keys, which only the stimulus uses
     start, stop, searches = window(cases)
     if searches < 1:
         raise Unusable(f"{cases} gives no number of searches")

@@ -21,6 +21,8 @@ save v(xdut.sl0) v(xdut.sl1) v(xdut.sl2) v(xdut.sl3) v(xdut.sl4) v(xdut.sl5) v(x
 + v(xdut.xcore.xsa0.ref) v(xdut.xcore.xsa1.ref) v(xdut.xsa2.ref) v(xdut.xsa3.ref) v(xdut.xsa4.ref) v(xdut.xsa5.ref) v(xdut.xsa6.ref) v(xdut.xsa7.ref)
 + v(xdut.xsa8.ref) v(xdut.xsa9.ref) v(xdut.xsa10.ref) v(xdut.xsa11.ref) v(xdut.xsa12.ref) v(xdut.xsa13.ref) v(xdut.xsa14.ref) v(xdut.xsa15.ref)
 + v(xdut.sae_r)
+* XSPICE parts set trtol to 1, which halves the time step everywhere; the analog circuit needs no such step
+set xtrtol=7
 run
 let sl0 = v(xdut.sl0)
 let sl1 = v(xdut.sl1)

@@ -13,6 +13,8 @@ CAM standby bench: analog supply current with the clock stopped low
 set wr_singlescale
 set wr_vecnames
 save vdda#branch
+* XSPICE parts set trtol to 1, which halves the time step everywhere; the analog circuit needs no such step
+set xtrtol=7
 run
 let ivdda = vdda#branch
 wrdata standby.dat ivdda

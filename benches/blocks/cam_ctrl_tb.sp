@@ -3,7 +3,7 @@ CAM controller through d_cosim against analog stand-ins
 .include spice/cam_ctrl_cosim.spice
 
 * The model line sits in the deck, not in the included file, because tools/spice_run replaces $ROOT in the deck only.
-* ngspice lowers the case of this path, so the project path must be lower case.
+* ngspice lowers the case of this path; signoff and tools/spice_run hand it a lower-case link to the project.
 .model cam_ctrl_vvp d_cosim simulation="ivlng" delay=0.2n sim_args=["$ROOT/build/rtl/cam_ctrl.vvp"]
 .csparam vddd={vddd}
 
