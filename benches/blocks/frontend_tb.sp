@@ -4,7 +4,7 @@
 .include spice/replica_source.spice
 .include spice/trip_detector.spice
 
-* stand-in for the integrator's control-line drivers, fanout about 4
+* stand-in for the control-line drivers, fanout about 4
 .subckt line_buffer IN OUT VDD VSS
 XP1 MID IN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XN1 MID IN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -37,10 +37,31 @@ the replica has not tripped by the rising edge, and registers ADDR and HIT.
 ## Results
 
 Every figure below comes from the schematic (transistors, no layout yet) with estimated wire loads,
-the controller co-simulated in Icarus through ngspice's d_cosim. Each names the run that made it.
-The whole table, with every corner, is what `make check` prints in `signoff run signoff/cam.toml`.
+the controller co-simulated in Icarus through ngspice's d_cosim.
 
-RESULTS_TABLE
+| Row | Limit | Figure | Corner | Source |
+|---|---|---|---|---|
+| Function: wrong flags, address and hit bits, 1406 checks a run | 0 | 0 | tt | schematic |
+| Function at every corner | 0 | 0 | all five | schematic |
+| Search delay, search-line edge to last flag | 6 ns or less | 4.77 ns | ss_cold (worst) | schematic |
+| Search delay, stretch | 4 ns or less | 4.77 ns, not met | ss_cold | schematic |
+| Matched minus single-miss ML at the sense | 80 mV or more | 526 mV | fs_cold (worst) | schematic |
+| Latch offset sigma, untrimmed | 10 mV or less | 5.1 mV | tt, 30 samples | schematic |
+| Energy per search, analog supply | 12 pJ or less | 10.9 pJ | tt, 50 MHz | schematic |
+| Energy per search, stretch | 6 pJ or less | 10.9 pJ, not met | tt | schematic |
+| Standby current, clock stopped | 10 uA or less | 0.19 uA | ff_hot | schematic |
+| Model delay against transistors | within 15% | none, the model is not built | | |
+
+These figures come from `signoff run signoff/cam.toml` (build/signoff/cam/report.json), which runs the
+decks in benches/ at every corner of the row. The search bench at each corner, run with
+`tools/spice_run benches/search.sp CORNER` on the same decks and models, gives the following, with the
+latch input after the kick printed for the record:
+
+| Corner | tt | ss_cold | ff_hot | sf_hot | fs_cold |
+|---|---|---|---|---|---|
+| Search delay (ns) | 4.28 | 4.77 | 3.99 | 4.60 | 4.43 |
+| ML margin at the sense (mV) | 582 | 549 | 625 | 641 | 526 |
+| Latch input after the kick (mV) | 167 | 134 | 245 | 138 | 142 |
 
 Rows without a figure, and parts not built yet, are listed with their reasons in signoff/pending.
 
@@ -69,8 +90,8 @@ make sim      # the whole macro at typical: every search with its flags, address
 make check    # builds from source, runs the short tests and signoff run on every configuration
 ```
 
-`make sim` takes about 15 minutes on one core. `make check` runs the benches of every corner side by
-side and takes about half an hour on 8 cores; .ci/run calls it, and prints signoff/pending and the time
+`make sim` takes about 12 minutes on one core. `make check` runs the benches of every corner side by
+side and takes about ten minutes on 8 cores; .ci/run calls it, and prints signoff/pending and the time
 of each stage.
 
 ## Layout of the repository

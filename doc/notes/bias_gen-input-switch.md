@@ -18,5 +18,6 @@ but the VBC self-cascode is slow to come back up.
 
 The input diode now stays on. The sink gates never move, the mirror branches are opened by their own
 drain switches and hold gates, and VDD carries no bias current in power-down. The IBIAS source's
-10 uA then flows to VSS while the clock is stopped. Whether that counts against the standby row
-depends on how the macro's standby testbench supplies IBIAS.
+10 uA then flows to VSS while the clock is stopped. It comes from the IBIAS source, not from VDDA,
+so the standby row, which reads the analog supply, does not see it; a system that must save those
+10 uA turns its own bias source off.

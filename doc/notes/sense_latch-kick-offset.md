@@ -10,4 +10,4 @@ When SAE fires, the input pair kicks a gate near VREF upward by about 0.25 V. Th
 
 ## Fix
 
-The faster decision (see the note on the slow decision) leaves the stack less time to drain the kick. The reference MIM is 4.4 um x 4.4 um (41 fF), equal to the match line's capacitance without the latch's own input, so the two gates see the same kick. With this size the kick on a missing row stays within 8 mV at every corner, while a matched row loses 60 to 120 mV of its 340 to 490 mV input, which it can afford. If the array's match-line capacitance changes, the MIM must follow it.
+The faster decision (see the note on the slow decision) leaves the stack less time to drain the kick. The reference MIM is 4.4 um x 4.4 um (41 fF), equal to the match line's capacitance without the latch's own input, so the two gates see the same kick. With this size the kick on a missing row stayed within 8 mV at every corner (within 13 mV at tt and ss_cold once every pfet went to 0.18 um), while a matched row loses 60 to 120 mV of its 340 to 490 mV input, which it can afford. If the array's match-line capacitance changes, the MIM must follow it.

@@ -10,4 +10,4 @@ Two effects held the first phase back. When the tail switches on, the input devi
 
 ## Fix
 
-The input pair keeps its 4 um2 a side but at L = 0.25 um (two fingers of 8 um), which doubles its drive for the same matching. The pair's drains are shorted together during reset instead of grounded, so they start near 0.45 V and are equal at every firing. The regenerative pair and the tail went to L = 0.15 um and the SAE inverter was widened. The block bench now gives 0.49 ns at ss_cold and 0.32 ns at tt, and the offset sigma from ten seeds stayed near 5.6 mV.
+The input pair keeps its 4 um2 a side but at L = 0.25 um (two fingers of 8 um), which doubles its drive for the same matching. The pair's drains are shorted together during reset instead of grounded, so they start near 0.45 V and are equal at every firing. The regenerative pair and the tail went to L = 0.15 um and the SAE inverter was widened. The block bench then gave 0.49 ns at ss_cold and 0.32 ns at tt, and the offset sigma from ten seeds stayed near 5.6 mV. Every pfet later went from 0.15 um to 0.18 um to cut standby leakage, and the block bench now gives 0.60 ns at ss_cold and 0.39 ns at tt, over the 0.5 ns aim at ss_cold. The search delay of the whole macro still meets its limit with that latch.
