@@ -41,7 +41,11 @@ sim: rtl
 signoff: rtl
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run -j 6 $$config || exit 1; done
 
-check: rtl check-generated test signoff
+check:
+	@for stage in rtl check-generated test signoff; do \
+	  start=$$(date +%s); $(MAKE) --no-print-directory $$stage || exit 1; \
+	  echo "=== make $$stage took $$(( $$(date +%s) - start )) s"; \
+	done
 
 clean:
 	rm -rf build
