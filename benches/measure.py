@@ -215,7 +215,6 @@ def window(cases):
 
 
 def energy(waves, cases, vdd):
-    # the case file also lists the keys, which only the stimulus uses
     start, stop, searches = window(cases)
     if searches < 1:
         raise Unusable(f"{cases} gives no number of searches")
@@ -243,6 +242,8 @@ def main(argv=None):
         vdd = supply()
         waves = Waves(Path(args.dir) / f"{args.bench}.dat")
         cases = Path(args.cases) if args.cases else CASES[args.bench]
+        if args.table and args.bench != "function":
+            raise Unusable("--table lists the searches of the function bench only")
         if args.table:
             lines = function(waves, cases, vdd, table=True)
         else:
