@@ -4,8 +4,6 @@ CAM energy bench: analog supply energy per search at 50 MHz, seeded random keys,
 .include benches/harness.inc
 .include benches/energy_stim.inc
 
-.ic v(xdut.xcore.xdet.q)=0 v(xdut.xcore.xdet.qb)={vdd}
-
 .control
 set wr_singlescale
 set wr_vecnames

@@ -8,6 +8,7 @@
 .include spice/bias_gen.spice
 .include spice/trip_detector.spice
 .include spice/sense_latch.spice
+.include spice/sense_status.spice
 .include spice/sl_driver.spice
 .include spice/bl_driver.spice
 .include spice/wl_driver.spice

@@ -4,19 +4,18 @@ CAM standby bench: analog supply current with the clock stopped low
 .include benches/harness.inc
 .include benches/standby_stim.inc
 
-* the detector starts tripped, as a search leaves it, with its inner nodes at mid-rail,
-* the worst place for a stage left floating
-.ic v(xdut.xcore.xdet.q)=0 v(xdut.xcore.xdet.qb)={vdd}
+* the detector's inner nodes start at mid-rail, the worst place for a stage left floating
 .ic v(xdut.xcore.xdet.d1)={vdd/2} v(xdut.xcore.xdet.x)={vdd/2} v(xdut.xcore.xdet.y)={vdd/2} v(xdut.xcore.xdet.s)={vdd/2}
 
 .control
 set wr_singlescale
 set wr_vecnames
-save vdda#branch
+save vdda#branch vibias#branch
 * XSPICE parts set trtol to 1, which halves the time step everywhere; the analog circuit needs no such step
 set xtrtol=7
 run
 let ivdda = vdda#branch
-wrdata standby.dat ivdda
+let ibias = vibias#branch
+wrdata standby.dat ivdda ibias
 .endc
 .end

@@ -1,8 +1,9 @@
 // The CAM controller writes at most one word per cycle and reports the lowest matching row.
-// Write data, FORCE and the match encoder are registered at the rising edge of CLK, and there
-// is no reset because every register loads from the pins at each rising edge. Each word line
-// is a clock gate whose enable latch is transparent while CLK is low, so a word line rises only
-// after the enable of its own cycle is held, and it falls with CLK.
+// Write data, the match encoder and the macro's flags-latched status are registered at the rising
+// edge of CLK, and there is no reset because every register loads from the pins at each rising edge.
+// A search whose flags were not latched by that edge was forced by the detector, so its ADDR and HIT
+// are marked invalid by FORCED. Each word line is a clock gate whose enable latch is transparent
+// while CLK is low, so a word line rises only after the enable of its own cycle is held.
 
 `timescale 1ns / 1ps
 
@@ -12,10 +13,10 @@ module cam_ctrl (
     input  logic [3:0]  WADDR,
     input  logic [15:0] WDATA,
     input  logic [15:0] MATCH,
-    input  logic        TRIP,
+    input  logic        DONE,
     output logic [15:0] WL,
     output logic [15:0] BLD,
-    output logic        FORCE,
+    output logic        FORCED,
     output logic [3:0]  ADDR,
     output logic        HIT
 );
@@ -41,9 +42,9 @@ module cam_ctrl (
     always_ff @(posedge CLK)
         BLD <= WDATA;
 
-    // forced sense when the replica has not tripped by the rising edge
+    // search forced at the rising edge: ADDR and HIT of this edge are invalid
     always_ff @(posedge CLK)
-        FORCE <= !TRIP;
+        FORCED <= !DONE;
 
     // lowest matching row
     logic [3:0] first;

@@ -3,6 +3,7 @@
 
 * input diode
 * It stays on in power-down so the sink gates never move. IBIAS then flows to VSS, not from VDD.
+* The sinks are 0.5 um long so their copies hold within a few percent down to 0.25 V of drain.
 XMN0 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * VBP branch, 4 x IBIAS
@@ -13,7 +14,9 @@ XMN3 SP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 
 XMN4 SP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSP DP EN SP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* VBP diode, eight source units with their cascodes
+* VBP diode, six source units with their cascodes
+* Six units on 4 x IBIAS give each unit 6.7 uA and a row 13.3 uA. The race is a quarter shorter than
+* with eight, the trip spreads less, and a single miss still sits near 0.1 V at sf_hot.
 * Each unit has an always-on copy of the source enable switch, so its drop matches the rows.
 XMQ1 Q1 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP1 AP VBP Q1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -27,18 +30,12 @@ XMQ5 Q5 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 p
 XMP5 AP VBP Q5 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMQ6 Q6 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP6 AP VBP Q6 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMQ7 Q7 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP7 AP VBP Q7 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMQ8 Q8 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP8 AP VBP Q8 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMC1 DP VBC AP VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.18 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMC2 DP VBC AP VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.18 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMC3 DP VBC AP VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.18 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMC4 DP VBC AP VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.18 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMC5 DP VBC AP VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.18 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMC6 DP VBC AP VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.18 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMC7 DP VBC AP VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.18 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMC8 DP VBC AP VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.18 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * VBP hold gate
 * Opening the diode connection as well as the sink keeps VBP where it was, because a diode left
@@ -46,14 +43,15 @@ XMC8 DP VBC AP VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.18 ad=0.435 as=0.435 pd=3.5
 XHP1 DP EN VBP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XHP2 DP ENB VBP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* VBC branch, 2 x IBIAS
+* VBC branch, 1 x IBIAS
+* At twice IBIAS the stack pulled VBC to 0.14 V at ss_cold and put its own sink in triode. One
+* IBIAS gives 0.30 V there and still leaves the source units 0.22 V of drain.
 XMN5 SC IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN6 SC IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSC DC EN SC VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * VBC self-cascode
-* The triode device on top sets the source units' drain voltage (0.35 to 0.5 V), and it tracks the
-* cascodes across corners because both share the gate and the process.
+* The narrow triode device on top sets the source units' drain voltage (0.22 V at ss_cold, 0.28 V
+* at ff_hot), and it tracks the cascodes across corners because both share the gate and the process.
 XMT1 AC VBC VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMD1 DC VBC AC VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.18 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMD2 DC VBC AC VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.18 ad=0.435 as=0.435 pd=3.58 ps=3.58

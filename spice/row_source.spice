@@ -2,6 +2,8 @@
 .subckt row_source ML VBP VBC CHGB MLRST VDD VSS
 
 * unit 1, enable switch, source and cascode
+* Minimum length keeps the 40 gates on VBP near 0.2 pF, so the bias wakes within a restore phase.
+* Each unit's current spreads by about 7% at 6.7 uA, which the replica pays for with two units.
 XMS1 S1 CHGB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMM1 A1 VBP S1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMC1 ML VBC A1 VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.18 ad=0.435 as=0.435 pd=3.58 ps=3.58
