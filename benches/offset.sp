@@ -1,7 +1,11 @@
-* Sense latch input-referred offset
+* Sense latch input-referred offset, match line driven by a single-miss row
+.include spice/cam_cell.spice
+.include spice/cam_row.spice
 .include spice/sense_latch.spice
 
 .param vref_level=0.2
+* test hook: an offset in series with the match-line drive moves the flip point by +inserted
+.param inserted=0
 
 * supply
 VDD vdd 0 {vdd}
@@ -11,14 +15,28 @@ VREF vref_source 0 {vref_level}
 RREF vref_source vref 1k
 XCREF vref 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
-* match line held at the reference plus a step, through about one compare stack
-* The 6 kohm source lets the kick decay as it does on a missing row.
+* match line: one row of 16 cells with its wire, a single miss at bit 15 (the far end)
+* The whole row sits on the step source (the reference plus the bisection step) instead of ground,
+* with its supply, search lines and bit lines shifted with it, so every device of the row keeps the
+* bias it has in the array while the one conducting compare stack holds ML at the step. The kick of
+* the latch then decays through the row's own stack into the row's own cells and wire.
 VBASE ml_base 0 {vref_level}
 VSTEP ml_step ml_base 0
-RML ml_step ml 6k
-* cells and wire without the latch, 41 fF
-XCELL ml 0 sky130_fd_pr__cap_mim_m3_1 w=3.43 l=3.43
-CWIRE ml 0 {13.7f*wire}
+VINSERT ml_step row_vss {inserted}
+VROW row_vdd row_vss {vdd}
+* key 0xFFFF: every SL high, every SLB low; bit lines hold the stored data, word line off
+XROW row_vdd row_vdd row_vdd row_vdd row_vdd row_vdd row_vdd row_vdd row_vdd row_vdd row_vdd row_vdd row_vdd row_vdd row_vdd row_vdd
++ row_vdd row_vdd row_vdd row_vdd row_vdd row_vdd row_vdd row_vdd row_vdd row_vdd row_vdd row_vdd row_vdd row_vdd row_vdd row_vss
++ row_vdd row_vdd row_vdd row_vdd row_vdd row_vdd row_vdd row_vdd row_vdd row_vdd row_vdd row_vdd row_vdd row_vdd row_vdd row_vdd
++ row_vss row_vss row_vss row_vss row_vss row_vss row_vss row_vss row_vss row_vss row_vss row_vss row_vss row_vss row_vss row_vss
++ row_vss ml row_vdd row_vss cam_row
+* stored word 0x7FFF: bits 0 to 14 match, bit 15 holds 0, so its stack of SL15 and DB15 conducts
+.ic v(xrow.xc0.d)={vref_level+vdd} v(xrow.xc0.db)={vref_level} v(xrow.xc1.d)={vref_level+vdd} v(xrow.xc1.db)={vref_level} v(xrow.xc2.d)={vref_level+vdd} v(xrow.xc2.db)={vref_level}
+.ic v(xrow.xc3.d)={vref_level+vdd} v(xrow.xc3.db)={vref_level} v(xrow.xc4.d)={vref_level+vdd} v(xrow.xc4.db)={vref_level} v(xrow.xc5.d)={vref_level+vdd} v(xrow.xc5.db)={vref_level}
+.ic v(xrow.xc6.d)={vref_level+vdd} v(xrow.xc6.db)={vref_level} v(xrow.xc7.d)={vref_level+vdd} v(xrow.xc7.db)={vref_level} v(xrow.xc8.d)={vref_level+vdd} v(xrow.xc8.db)={vref_level}
+.ic v(xrow.xc9.d)={vref_level+vdd} v(xrow.xc9.db)={vref_level} v(xrow.xc10.d)={vref_level+vdd} v(xrow.xc10.db)={vref_level} v(xrow.xc11.d)={vref_level+vdd} v(xrow.xc11.db)={vref_level}
+.ic v(xrow.xc12.d)={vref_level+vdd} v(xrow.xc12.db)={vref_level} v(xrow.xc13.d)={vref_level+vdd} v(xrow.xc13.db)={vref_level} v(xrow.xc14.d)={vref_level+vdd} v(xrow.xc14.db)={vref_level}
+.ic v(xrow.xc15.d)={vref_level} v(xrow.xc15.db)={vref_level+vdd}
 
 * arm, then sense
 VARM arm_source 0 pwl(0 0 0.5n 0 0.6n {vdd})
@@ -33,8 +51,8 @@ CMATCH match 0 {10f*wire}
 * Only alter and tran step the input: a reset would draw the kit's mismatch terms again, so every
 * step would see a different latch.
 save v(vdd) v(match)
-let low = -0.06
-let high = 0.06
+let low = -0.1
+let high = 0.1
 let resolved = 0
 
 * ends of the range
@@ -70,7 +88,7 @@ end
 * bisection
 * A step counts only when MATCH reached a rail, so a failed run leaves the count short.
 let counted = 0
-repeat 13
+repeat 14
   let middle = (low + high) / 2
   alter vstep dc = middle
   tran 5p 4.5n
@@ -87,7 +105,7 @@ repeat 13
   end
 end
 
-if counted lt 13
+if counted lt 14
   echo "Error: MATCH did not reach a rail in every bisection step"
   quit 1
 end

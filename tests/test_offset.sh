@@ -1,5 +1,6 @@
 #!/usr/bin/env bash
-# Known-answer and fail-loudly tests of the latch offset bench, at tt without mismatch.
+# Known-answer and fail-loudly tests of the latch offset bench benches/offset.sp, at tt without mismatch.
+# The deck itself gives the reference point; each variant is a copy that differs from it in one line only.
 set -uo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
@@ -7,15 +8,20 @@ cd "$root"
 work=build/tests/offset
 rm -rf "$work"
 mkdir -p "$work"
-deck=benches/offset_known.sp
+deck=benches/offset.sp
 failures=0
 
-# copy of the known-offset deck with one sed edit, failing unless the copy passes a grep test
+# copy of the deck with one sed edit, failing unless the copy passes a grep test and differs in one line
 variant() {
-  local name=$1 edit=$2 test=$3
+  local name=$1 edit=$2 test=$3 changed
   sed -e "$edit" "$deck" > "$work/$name.sp"
   if ! eval "$test" "$work/$name.sp" > /dev/null; then
     echo "FAIL $name: the edit '$edit' did not apply" >&2
+    return 1
+  fi
+  changed=$(diff "$deck" "$work/$name.sp" | grep -c '^[<>]')
+  if [ "$changed" -gt 2 ]; then
+    echo "FAIL $name: the edit '$edit' changed more than one line" >&2
     return 1
   fi
 }
@@ -39,8 +45,8 @@ check_shift() {
   fi
   verdict=$(python3 -c "
 shift = $measured_mv - $base_mv
-ok = abs(shift - $inserted_mv) <= 1.5
-print('PASS' if ok else 'FAIL', f'$name: inserted $inserted_mv mV, measured {shift:.3f} mV ($measured_mv - $base_mv), tolerance 1.5 mV')")
+ok = abs(shift - $inserted_mv) <= 0.5
+print('PASS' if ok else 'FAIL', f'$name: inserted $inserted_mv mV, measured {shift:.3f} mV ($measured_mv - $base_mv), tolerance 0.5 mV')")
   echo "$verdict"
   [[ $verdict == PASS* ]] || failures=$((failures + 1))
 }
@@ -60,13 +66,16 @@ check_refused() {
   fi
 }
 
-# reference point without an inserted offset
-if variant zero "s/^\.param inserted=.*/.param inserted=0/" "grep -qx '.param inserted=0'" && base_mv=$(measure "$work/zero.sp"); then
-  echo "PASS zero: offset $base_mv mV without an inserted offset"
+# reference point: the deck itself, which must insert nothing
+if ! grep -qx '.param inserted=0' "$deck"; then
+  echo "FAIL zero: $deck does not hold the line .param inserted=0"
+  failures=$((failures + 1))
+elif base_mv=$(measure "$deck"); then
+  echo "PASS zero: $deck gives offset $base_mv mV"
   check_shift plus 15 "$base_mv"
   check_shift minus -15 "$base_mv"
 else
-  echo "FAIL zero: no offset_mv without an inserted offset"
+  echo "FAIL zero: no offset_mv from $deck"
   failures=$((failures + 1))
 fi
 

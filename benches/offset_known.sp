@@ -1,101 +1,0 @@
-* Sense latch offset bench with a known offset in series with ML
-.include spice/sense_latch.spice
-
-.param vref_level=0.2
-.param inserted=15m
-
-* supply
-VDD vdd 0 {vdd}
-
-* sense reference through its pin resistance, on-chip decoupling
-VREF vref_source 0 {vref_level}
-RREF vref_source vref 1k
-XCREF vref 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-
-* match line held at the reference plus a step, through about one compare stack
-* The 6 kohm source lets the kick decay as it does on a missing row.
-VBASE ml_base 0 {vref_level}
-VSTEP ml_step ml_base 0
-RML ml_step ml 6k
-* cells and wire without the latch, 41 fF
-XCELL ml 0 sky130_fd_pr__cap_mim_m3_1 w=3.43 l=3.43
-CWIRE ml 0 {13.7f*wire}
-
-* arm, then sense
-VARM arm_source 0 pwl(0 0 0.5n 0 0.6n {vdd})
-RARM arm_source arm 500
-VSAE sae_source 0 pwl(0 0 1.5n 0 1.6n {vdd})
-RSAE sae_source sae 500
-
-* known offset, moving the flip point by +inserted
-VKNOWN ml ml_pin {inserted}
-XDUT ml_pin vref sae arm match vdd 0 sense_latch
-CMATCH match 0 {10f*wire}
-
-.control
-* Only alter and tran step the input: a reset would draw the kit's mismatch terms again, so every
-* step would see a different latch.
-save v(vdd) v(match)
-let low = -0.06
-let high = 0.06
-let resolved = 0
-
-* ends of the range
-alter vstep dc = low
-tran 5p 4.5n
-let flag = v(match)[length(v(match)) - 1] / v(vdd)[0]
-set flag_low = "$&flag"
-setplot const
-destroy all
-alter vstep dc = high
-tran 5p 4.5n
-let flag = v(match)[length(v(match)) - 1] / v(vdd)[0]
-set flag_high = "$&flag"
-setplot const
-destroy all
-
-let flag_low = $flag_low
-let flag_high = $flag_high
-let resolved = ((flag_low lt 0.2) | (flag_low gt 0.8)) & ((flag_high lt 0.2) | (flag_high gt 0.8))
-if resolved = 0
-  echo "Error: MATCH did not reach a rail at an end of the search range"
-  quit 1
-end
-if (flag_low gt 0.5) = (flag_high gt 0.5)
-  echo "Error: both ends of the search range give the same decision"
-  quit 1
-end
-if flag_low gt 0.5
-  echo "Error: MATCH is high with ML below the reference"
-  quit 1
-end
-
-* bisection
-* A step counts only when MATCH reached a rail, so a failed run leaves the count short.
-let counted = 0
-repeat 13
-  let middle = (low + high) / 2
-  alter vstep dc = middle
-  tran 5p 4.5n
-  let flag = v(match)[length(v(match)) - 1] / v(vdd)[0]
-  set flag_middle = "$&flag"
-  setplot const
-  destroy all
-  let flag_middle = $flag_middle
-  let counted = counted + ((flag_middle lt 0.2) | (flag_middle gt 0.8))
-  if flag_middle gt 0.5
-    let high = middle
-  else
-    let low = middle
-  end
-end
-
-if counted lt 13
-  echo "Error: MATCH did not reach a rail in every bisection step"
-  quit 1
-end
-let offset_mv = 1000 * (low + high) / 2
-echo "offset_mv = $&offset_mv"
-quit 0
-.endc
-.end
