@@ -1,0 +1,111 @@
+* Sense latch flip point with the match line of a matched row, driven from a high impedance
+* For the record, not a sign-off bench: benches/offset.sp holds ML with the single-miss row's stack.
+* A matched row has no conducting stack, so nothing drains the latch's kick from ML before the
+* decision; 1 Mohm into the row's ML (about 50 fF) is 50 ns, far longer than the 4.5 ns run.
+.include spice/cam_cell.spice
+.include spice/cam_row.spice
+.include spice/sense_latch.spice
+
+.param vref_level=0.2
+
+* supply
+VDD vdd 0 {vdd}
+
+* sense reference through its pin resistance, on-chip decoupling
+VREF vref_source 0 {vref_level}
+RREF vref_source vref 1k
+XCREF vref 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+
+* match line: one row of 16 cells with its wire, every bit matching the key, held at the reference
+* plus the bisection step through 1 Mohm
+VBASE ml_base 0 {vref_level}
+VSTEP ml_step ml_base 0
+RML ml_step ml 1meg
+* key 0xFFFF: every SL high, every SLB low; bit lines hold the stored data, word line off
+XROW vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 ml vdd 0 cam_row
+* stored word 0xFFFF
+.ic v(xrow.xc0.d)={vdd} v(xrow.xc0.db)=0 v(xrow.xc1.d)={vdd} v(xrow.xc1.db)=0 v(xrow.xc2.d)={vdd} v(xrow.xc2.db)=0 v(xrow.xc3.d)={vdd} v(xrow.xc3.db)=0
+.ic v(xrow.xc4.d)={vdd} v(xrow.xc4.db)=0 v(xrow.xc5.d)={vdd} v(xrow.xc5.db)=0 v(xrow.xc6.d)={vdd} v(xrow.xc6.db)=0 v(xrow.xc7.d)={vdd} v(xrow.xc7.db)=0
+.ic v(xrow.xc8.d)={vdd} v(xrow.xc8.db)=0 v(xrow.xc9.d)={vdd} v(xrow.xc9.db)=0 v(xrow.xc10.d)={vdd} v(xrow.xc10.db)=0 v(xrow.xc11.d)={vdd} v(xrow.xc11.db)=0
+.ic v(xrow.xc12.d)={vdd} v(xrow.xc12.db)=0 v(xrow.xc13.d)={vdd} v(xrow.xc13.db)=0 v(xrow.xc14.d)={vdd} v(xrow.xc14.db)=0 v(xrow.xc15.d)={vdd} v(xrow.xc15.db)=0
+
+* arm, then sense
+VARM arm_source 0 pwl(0 0 0.5n 0 0.6n {vdd})
+RARM arm_source arm 500
+VSAE sae_source 0 pwl(0 0 1.5n 0 1.6n {vdd})
+RSAE sae_source sae 500
+
+XDUT ml vref sae arm match vdd 0 sense_latch
+CMATCH match 0 {10f*wire}
+
+.control
+* Only alter and tran step the input: a reset would draw the kit's mismatch terms again, so every
+* step would see a different latch.
+save v(vdd) v(match)
+let low = -0.1
+let high = 0.1
+let resolved = 0
+
+* ends of the range
+alter vstep dc = low
+tran 5p 4.5n
+let flag = v(match)[length(v(match)) - 1] / v(vdd)[0]
+set flag_low = "$&flag"
+setplot const
+destroy all
+alter vstep dc = high
+tran 5p 4.5n
+let flag = v(match)[length(v(match)) - 1] / v(vdd)[0]
+set flag_high = "$&flag"
+setplot const
+destroy all
+
+let flag_low = $flag_low
+let flag_high = $flag_high
+let resolved = ((flag_low lt 0.2) | (flag_low gt 0.8)) & ((flag_high lt 0.2) | (flag_high gt 0.8))
+if resolved = 0
+  echo "Error: MATCH did not reach a rail at an end of the search range"
+  quit 1
+end
+if (flag_low gt 0.5) = (flag_high gt 0.5)
+  echo "Error: both ends of the search range give the same decision"
+  quit 1
+end
+if flag_low gt 0.5
+  echo "Error: MATCH is high with ML below the reference"
+  quit 1
+end
+
+* bisection
+* A step counts only when MATCH reached a rail, so a failed run leaves the count short.
+let counted = 0
+repeat 14
+  let middle = (low + high) / 2
+  alter vstep dc = middle
+  tran 5p 4.5n
+  let flag = v(match)[length(v(match)) - 1] / v(vdd)[0]
+  set flag_middle = "$&flag"
+  setplot const
+  destroy all
+  let flag_middle = $flag_middle
+  let counted = counted + ((flag_middle lt 0.2) | (flag_middle gt 0.8))
+  if flag_middle gt 0.5
+    let high = middle
+  else
+    let low = middle
+  end
+end
+
+if counted lt 14
+  echo "Error: MATCH did not reach a rail in every bisection step"
+  quit 1
+end
+let offset_mv = 1000 * (low + high) / 2
+echo "offset_mv = $&offset_mv"
+quit 0
+.endc
+.end
