@@ -1,10 +1,24 @@
 #!/usr/bin/env python3
 """Figures of the macro benches, read from the waveforms that each deck writes with wrdata.
 
-    python3 benches/measure.py function|search|energy|standby [--dir DIR] [--cases FILE] [--table]
+    python3 benches/measure.py function|search|energy|standby|wake [--dir DIR] [--cases FILE] [--table]
 
 DIR defaults to $SIGNOFF_DIR; the supply comes from $SIGNOFF_VDD. Figures are printed as
 "name = number". Anything missing, garbled or out of the run's reach stops it with exit 1.
+
+function  errors, checks: flags before the next rising edge and late in its high phase, ADDR and HIT.
+search    per search of the case file (timed, forced, or after a forced one):
+          delay_ns      last MATCH edge minus last search-line edge, between the fall and the rise, worst of
+                        the timed searches and those after a forced one
+          margin_mv     lowest matched ML minus highest single-miss ML at the sense (the first rise of SAE)
+          kick_mv       smallest latch input, ML against its own sampled reference, 0.2 ns after the sense
+          done_lead_ns  first rise of done after the sense minus the last MATCH edge, smallest of all searches
+          errors, checks  MATCH, FORCED, ADDR and HIT of timed searches; MATCH against each latch's own
+                        decision (ML above its reference at the late sense) and FORCED of forced ones
+energy    energy_pj: analog supply energy in the window over the number of searches
+standby   idd_ua, ibias_ua: analog supply current and current into IBIAS, averaged over the window
+wake      errors, flagged, wake_cycles: searches after a restart that are wrong without being flagged,
+          flagged as forced, and those before the searches are settled for good
 """
 import argparse
 import bisect
@@ -16,11 +30,20 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 HIGH_NS = 10.0
 SLACK = 1e-15    # s, rounding of the time column
+NS = 1e-9
+# search and wake benches: times after (or before) the rising edge that ends a search
+FLAGS_BEFORE_NS = 0.5     # MATCH of a timed search is read this long before the rising edge
+FORCED_WITHIN_NS = 3.0    # a forced sense fires, and its flags change, within this time after the edge
+FORCED_FLAGS_NS = 6.0     # MATCH of a forced search is read this long after the edge
+REGISTERED_NS = 8.0       # FORCED, ADDR and HIT are read this long after the edge
+KICK_NS = 0.2             # the latch input after the kick is read this long after the sense
+KINDS = ("timed", "after", "forced")
 CASES = {
     "function": ROOT / "tests/cases/function_cycles.txt",
     "search": ROOT / "tests/cases/search_cycles.txt",
     "energy": ROOT / "tests/cases/energy_keys.txt",
     "standby": ROOT / "tests/cases/standby_window.txt",
+    "wake": ROOT / "tests/cases/wake_cycles.txt",
 }
 
 
@@ -73,18 +96,36 @@ class Waves:
             return values[k]
         return values[k - 1] + (values[k] - values[k - 1]) * (seconds - t0) / (t1 - t0)
 
+    def segments(self, start, stop):
+        """Indices k of the steps from time[k - 1] to time[k] that reach into [start, stop]."""
+        first = max(1, bisect.bisect_left(self.time, start))
+        last = min(len(self.time) - 1, bisect.bisect_right(self.time, stop))
+        return range(first, last + 1)
+
     def crossings(self, name, level, start, stop):
         """Times in [start, stop] where the column crosses level, either way, linearly interpolated."""
         if stop > self.time[-1] + SLACK or start < self.time[0] - SLACK:
             raise Unusable(f"{name}: the window {start * 1e9:.3f} to {stop * 1e9:.3f} ns is outside the run")
         values, found = self.column(name), []
-        for k in range(1, len(self.time)):
+        for k in self.segments(start, stop):
             t0, t1 = self.time[k - 1], self.time[k]
-            if t1 < start or t0 > stop:
-                continue
             v0, v1 = values[k - 1] - level, values[k] - level
             if v0 == 0 or v0 * v1 < 0:
                 when = t0 if v0 == 0 else t0 + (t1 - t0) * v0 / (v0 - v1)
+                if start <= when <= stop:
+                    found.append(when)
+        return found
+
+    def rising(self, name, level, start, stop):
+        """Times in [start, stop] where the column rises through level, linearly interpolated."""
+        if stop > self.time[-1] + SLACK or start < self.time[0] - SLACK:
+            raise Unusable(f"{name}: the window {start * 1e9:.3f} to {stop * 1e9:.3f} ns is outside the run")
+        values, found = self.column(name), []
+        for k in self.segments(start, stop):
+            t0, t1 = self.time[k - 1], self.time[k]
+            v0, v1 = values[k - 1] - level, values[k] - level
+            if v0 < 0 <= v1:
+                when = t0 + (t1 - t0) * v0 / (v0 - v1)
                 if start <= when <= stop:
                     found.append(when)
         return found
@@ -168,54 +209,137 @@ def function(waves, cases, vdd, table=False):
     return [*lines, f"checks = {checks}", f"errors = {errors}"]
 
 
-def search(waves, cases, vdd):
-    delays, margins, kicks, lines = [], [], [], []
+def row_list(text):
+    """Rows named in a case: "-" for none, else numbers with commas between them."""
+    if text == "-":
+        return []
+    rows = [int(word) for word in text.split(",")]
+    if any(not 0 <= j < 16 for j in rows) or len(set(rows)) != len(rows):
+        raise ValueError(text)
+    return rows
+
+
+def search_cases(cases):
+    found = []
     for row in case_rows(cases):
         try:
-            cycle, fall = int(row[0]), float(row[1]) * 1e-9
-            matched = [int(word) for word in row[3].split(",")]
-            missed = [int(word) for word in row[4].split(",")]
-        except (ValueError, IndexError):
+            if len(row) != 7:
+                raise ValueError
+            cycle, fall, rise = int(row[0]), float(row[1]) * NS, float(row[2]) * NS
+            key, kind = int(row[3], 16), row[4]
+            matched, missed = row_list(row[5]), row_list(row[6])
+            if kind not in KINDS or not fall < rise or set(matched) & set(missed):
+                raise ValueError
+        except ValueError:
             raise Unusable(f"{cases}: unreadable case {' '.join(row)}") from None
-        stop = fall + HIGH_NS * 1e-9
-        lines_edges = [t for i in range(16) for name in (f"sl{i}", f"slb{i}")
-                       for t in waves.crossings(name, vdd / 2, fall, stop)]
-        if not lines_edges:
-            raise Unusable(f"cycle {cycle}: no search-line edge")
-        flag_edges = [t for j in range(16) for t in waves.crossings(f"match{j}", vdd / 2, fall, stop)]
-        if not flag_edges:
-            raise Unusable(f"cycle {cycle}: no MATCH edge")
-        sense = waves.crossings("sae", vdd / 2, fall, stop)
+        found.append((cycle, fall, rise, key, kind, matched, missed))
+    return found
+
+
+def search(waves, cases, vdd):
+    """Delay, margin and kick of the timed searches and the searches after a forced one; flags, FORCED,
+    ADDR and HIT of every search; and the lead of the done status over the last flag edge."""
+    delays, margins, kicks, leads, lines = [], [], [], [], []
+    errors = checks = 0
+
+    def check(cycle, name, when, wanted):
+        nonlocal errors, checks
+        seen = level(waves.at(name, when), vdd)
+        checks += 1
+        if seen != wanted:
+            errors += 1
+            lines.append(f"wrong: cycle {cycle} {name} at {when * 1e9:.2f} ns reads {seen}, wanted {wanted}")
+
+    for cycle, fall, rise, key, kind, matched, missed in search_cases(cases):
+        forced = kind == "forced"
+        # the sense instant: the first rise of SAE, in the search for a timed sense, after the edge for a forced one
+        sense = waves.rising("sae", vdd / 2, rise, rise + FORCED_WITHIN_NS * NS) if forced else \
+            waves.rising("sae", vdd / 2, fall, rise)
         if not sense:
-            raise Unusable(f"cycle {cycle}: no sense enable edge")
+            raise Unusable(f"cycle {cycle}: no rise of the sense enable " +
+                           ("within 3 ns after the rising edge" if forced else "before the rising edge"))
         instant = sense[0]
-        delay = max(flag_edges) - max(lines_edges)
-        high = min(waves.at(f"ml{j}", instant) for j in matched)
-        low = max(waves.at(f"ml{j}", instant) for j in missed)
-        after = instant + 0.2e-9
-        kick = min([waves.at(f"ml{j}", after) - waves.at(f"ref{j}", after) for j in matched] +
-                   [waves.at(f"ref{j}", after) - waves.at(f"ml{j}", after) for j in missed])
-        delays.append(delay)
-        margins.append(high - low)
-        kicks.append(kick)
-        lines.append(f"cycle {cycle}: delay {delay * 1e9:.3f} ns, matched ML {high:.3f} V, missed ML {low:.3f} V, "
-                     f"input after the kick {kick * 1e3:.1f} mV")
+        flag_stop = rise + FORCED_WITHIN_NS * NS if forced else rise
+        flag_edges = [t for j in range(16) for t in waves.crossings(f"match{j}", vdd / 2, fall, flag_stop)]
+        notes = [f"cycle {cycle} ({kind}, key 0x{key:04X}): sense " +
+                 (f"{(instant - rise) * 1e9:.3f} ns after the rising edge" if forced else f"{(instant - fall) * 1e9:.3f} ns after the fall")]
+
+        if forced:
+            # each latch decides on its own ML against its own sampled reference at the late sense
+            for j in range(16):
+                check(cycle, f"match{j}", rise + FORCED_FLAGS_NS * NS,
+                      int(waves.at(f"ml{j}", instant) > waves.at(f"ref{j}", instant)))
+            check(cycle, "forced", rise + REGISTERED_NS * NS, 1)
+        else:
+            mask = sum(1 << j for j in matched)
+            for j in range(16):
+                check(cycle, f"match{j}", rise - FLAGS_BEFORE_NS * NS, mask >> j & 1)
+            held = rise + REGISTERED_NS * NS
+            check(cycle, "forced", held, 0)
+            address = min(matched) if matched else 0
+            for i in range(4):
+                check(cycle, f"addr{i}", held, address >> i & 1)
+            check(cycle, "hit", held, int(bool(matched)))
+
+            line_edges = [t for i in range(16) for name in (f"sl{i}", f"slb{i}")
+                          for t in waves.crossings(name, vdd / 2, fall, rise)]
+            if line_edges and flag_edges:
+                delay = max(flag_edges) - max(line_edges)
+                delays.append(delay)
+                notes.append(f"delay {delay * 1e9:.3f} ns")
+            else:
+                notes.append("no delay (" + ("no MATCH edge" if line_edges else "no search-line edge") + ")")
+            if matched and missed:
+                high = min(waves.at(f"ml{j}", instant) for j in matched)
+                low = max(waves.at(f"ml{j}", instant) for j in missed)
+                margins.append(high - low)
+                notes.append(f"matched ML {high:.3f} V, missed ML {low:.3f} V")
+            if matched or missed:
+                after = instant + KICK_NS * NS
+                kick = min([waves.at(f"ml{j}", after) - waves.at(f"ref{j}", after) for j in matched] +
+                           [waves.at(f"ref{j}", after) - waves.at(f"ml{j}", after) for j in missed])
+                kicks.append(kick)
+                notes.append(f"input after the kick {kick * 1e3:.1f} mV")
+
+        if flag_edges:
+            done = waves.rising("done", vdd / 2, instant, rise + REGISTERED_NS * NS)
+            if not done:
+                raise Unusable(f"cycle {cycle}: MATCH changed but done did not rise after the sense")
+            lead = done[0] - max(flag_edges)
+            leads.append(lead)
+            notes.append(f"done {lead * 1e9:.3f} ns after the last MATCH edge")
+        lines.append(", ".join(notes))
+
+    for figure, values in (("delay", delays), ("margin", margins), ("kick", kicks), ("done lead", leads)):
+        if not values:
+            raise Unusable(f"{cases}: no cycle gives a {figure}")
     return [*lines, f"delay_ns = {max(delays) * 1e9:.4f}", f"margin_mv = {min(margins) * 1e3:.2f}",
-            f"kick_mv = {min(kicks) * 1e3:.2f}"]
+            f"kick_mv = {min(kicks) * 1e3:.2f}", f"done_lead_ns = {min(leads) * 1e9:.4f}",
+            f"errors = {errors}", f"checks = {checks}"]
 
 
 def window(cases):
+    """Start and stop of the window_ns line, in seconds, and the words after them."""
     for row in case_rows(cases):
         if row[0] == "window_ns":
             try:
-                return float(row[1]) * 1e-9, float(row[2]) * 1e-9, (int(row[4]) if len(row) > 4 else 0)
+                start, stop = float(row[1]) * NS, float(row[2]) * NS
             except (ValueError, IndexError):
                 break
+            if not start < stop:
+                break
+            return start, stop, row[3:]
     raise Unusable(f"{cases} gives no readable window_ns line")
 
 
 def energy(waves, cases, vdd):
-    start, stop, searches = window(cases)
+    start, stop, words = window(cases)
+    try:
+        if len(words) != 2 or words[0] != "searches":
+            raise ValueError
+        searches = int(words[1])
+    except ValueError:
+        raise Unusable(f"{cases} gives no number of searches after the window") from None
     if searches < 1:
         raise Unusable(f"{cases} gives no number of searches")
     # the source's current is negative while it delivers power
@@ -226,7 +350,62 @@ def energy(waves, cases, vdd):
 def standby(waves, cases, vdd):
     start, stop, _ = window(cases)
     amps = -waves.integral("ivdda", start, stop) / (stop - start)
-    return [f"idd_ua = {amps * 1e6:.4f}"]
+    # the bias pin's current is written positive into the macro
+    bias = waves.integral("ibias", start, stop) / (stop - start)
+    return [f"idd_ua = {amps * 1e6:.4f}", f"ibias_ua = {bias * 1e6:.4f}"]
+
+
+def wake(waves, cases, vdd):
+    """Searches after the clock and the bias return from a stop: how many come out forced or wrong."""
+    restart, cycles = None, []
+    for row in case_rows(cases):
+        try:
+            if row[0] == "restart_ns":
+                if len(row) != 2 or restart is not None:
+                    raise ValueError
+                restart = float(row[1]) * NS
+                continue
+            if len(row) != 7:
+                raise ValueError
+            cycle, fall, rise = int(row[0]), float(row[1]) * NS, float(row[2]) * NS
+            key, mask, addr, hit = int(row[3], 16), int(row[4], 16), int(row[5]), int(row[6])
+            if not fall < rise or not 0 <= mask < 1 << 16 or not 0 <= addr < 16 or hit not in (0, 1):
+                raise ValueError
+        except (ValueError, IndexError):
+            raise Unusable(f"{cases}: unreadable case {' '.join(row)}") from None
+        cycles.append((fall, rise, cycle, key, mask, addr, hit))
+    if restart is None:
+        raise Unusable(f"{cases} gives no restart_ns line")
+    cycles.sort()
+    if not cycles or cycles[-1][0] < restart:
+        raise Unusable(f"{cases} holds no search after the restart")
+
+    lines, good, flagged, errors = [], [], 0, 0
+    for fall, rise, cycle, key, mask, addr, hit in cycles:
+        held = rise + REGISTERED_NS * NS
+        forced = level(waves.at("forced", held), vdd)
+        if forced == 1:
+            flagged += 1
+            good.append(False)
+            lines.append(f"cycle {cycle} (key 0x{key:04X}): flagged forced")
+            continue
+        wanted = [(f"match{j}", rise - FLAGS_BEFORE_NS * NS, mask >> j & 1) for j in range(16)]
+        wanted += [(f"addr{i}", held, addr >> i & 1) for i in range(4)] + [("hit", held, hit)]
+        wrong = [f"{name} reads {seen}" for name, when, bit in wanted
+                 if (seen := level(waves.at(name, when), vdd)) != bit]
+        if forced is None:
+            wrong.append("forced reads None")
+        if wrong:
+            errors += 1
+            lines.append(f"wrong: cycle {cycle} (key 0x{key:04X}), unflagged: " + ", ".join(wrong))
+        good.append(not wrong)
+    if not good[-1]:
+        raise Unusable("the last search is flagged or wrong: the run did not reach a settled search")
+    since = [ok for (fall, *_), ok in zip(cycles, good) if fall >= restart]
+    settled = len(since)
+    while settled > 0 and since[settled - 1]:
+        settled -= 1
+    return [*lines, f"errors = {errors}", f"flagged = {flagged}", f"wake_cycles = {settled}"]
 
 
 def main(argv=None):
