@@ -14,10 +14,12 @@ XM6 sae_b SAE VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.5
 * local reference
 * The switch settles the reference in about 0.2 ns. The dummy takes back half its channel charge,
 * and it is clocked one inverter later so that it turns on only after the switch has opened.
-* 41 fF equals the match line's capacitance without this latch, so the kick is common mode.
+* The capacitor, about 51 fF, equals the row's match line without this latch (cells, wire and
+* route), so the kick is common mode. The first cut's 41 fF left a single-miss row's flip point
+* 23 mV high.
 XM7 VREF arm_b ref VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XM8 ref arm_late ref VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC1 ref VSS sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4
+XC1 ref VSS sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
 
 * tail, wide enough that the pair and not the tail sets the current
 XM9 tail sae_b VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -20,11 +20,11 @@ Vaddr2 waddr2_src 0 PWL(0 0 20n 0 20.1n {vddd})
 Vlow wlow_src 0 PWL(0 0 20n 0 20.1n {vddd} 40n {vddd} 40.1n 0)
 Vhigh whigh_src 0 PWL(0 0 40n 0 40.1n {vddd})
 
-* Replica trips 3 ns after each falling edge and is cleared 1 ns after the rising edge.
-* It misses the search from 40 ns, and FORCE sets it at 51 ns in the cycle that follows.
-Vtrip trip_src 0 PWL(0 {vddd} 11n {vddd} 11.1n 0 23n 0 23.1n {vddd} 31n {vddd} 31.1n 0
-+ 51n 0 51.1n {vddd} 71n {vddd} 71.1n 0 83n 0 83.1n {vddd} 91n {vddd} 91.1n 0
-+ 103n 0 103.1n {vddd} 111n {vddd} 111.1n 0)
+* The flags are latched 3 ns after each falling edge and the status holds until the next one.
+* The search from 40 ns latches nothing by 50 ns, and the detector's forced sense latches it at 51 ns.
+Vdone done_src 0 PWL(0 {vddd} 20.3n {vddd} 20.4n 0 23n 0 23.1n {vddd} 40.3n {vddd} 40.4n 0
++ 51n 0 51.1n {vddd} 60.3n {vddd} 60.4n 0 63n 0 63.1n {vddd} 80.3n {vddd} 80.4n 0 83n 0 83.1n {vddd}
++ 100.3n {vddd} 100.4n 0 103n 0 103.1n {vddd})
 
 * flags of rows 3 and 9 from the first search, row 12 from the forced sense
 Vmatch39 match39_src 0 PWL(0 0 25n 0 25.1n {vddd} 45n {vddd} 45.1n 0)
@@ -108,14 +108,14 @@ Rs_match14 zero_src match14 1k
 Cp_match14 match14 0 2f
 Rs_match15 zero_src match15 1k
 Cp_match15 match15 0 2f
-Rs_trip trip_src trip 1k
-Cp_trip trip 0 2f
+Rs_done done_src done 1k
+Cp_done done 0 2f
 
 Xctrl clk we waddr0 waddr1 waddr2 waddr3 wdata0 wdata1 wdata2 wdata3 wdata4 wdata5 wdata6 wdata7
 + wdata8 wdata9 wdata10 wdata11 wdata12 wdata13 wdata14 wdata15 match0 match1 match2 match3 match4
-+ match5 match6 match7 match8 match9 match10 match11 match12 match13 match14 match15 trip wl0 wl1
++ match5 match6 match7 match8 match9 match10 match11 match12 match13 match14 match15 done wl0 wl1
 + wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 bld0 bld1 bld2 bld3 bld4 bld5 bld6
-+ bld7 bld8 bld9 bld10 bld11 bld12 bld13 bld14 bld15 force addr0 addr1 addr2 addr3 hit vddd 0 cam_ctrl_cosim
++ bld7 bld8 bld9 bld10 bld11 bld12 bld13 bld14 bld15 forced addr0 addr1 addr2 addr3 hit vddd 0 cam_ctrl_cosim
 
 * next stage stand-in on every output
 Cl_wl0 wl0 0 5f
@@ -150,7 +150,7 @@ Cl_bld12 bld12 0 5f
 Cl_bld13 bld13 0 5f
 Cl_bld14 bld14 0 5f
 Cl_bld15 bld15 0 5f
-Cl_force force 0 5f
+Cl_forced forced 0 5f
 Cl_addr0 addr0 0 5f
 Cl_addr1 addr1 0 5f
 Cl_addr2 addr2 0 5f
@@ -159,7 +159,7 @@ Cl_hit hit 0 5f
 
 .save v(clk) v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl10) v(wl11)
 + v(wl12) v(wl13) v(wl14) v(wl15) v(bld0) v(bld1) v(bld2) v(bld3) v(bld4) v(bld5) v(bld6)
-+ v(bld7) v(bld8) v(bld9) v(bld10) v(bld11) v(bld12) v(bld13) v(bld14) v(bld15) v(force) v(addr0) v(addr1) v(addr2) v(addr3) v(hit)
++ v(bld7) v(bld8) v(bld9) v(bld10) v(bld11) v(bld12) v(bld13) v(bld14) v(bld15) v(forced) v(addr0) v(addr1) v(addr2) v(addr3) v(hit)
 
 .control
 tran 10p 116n
@@ -212,10 +212,10 @@ meas tran bld_row6 find bld at=59n
 meas tran bld_rise trig v(clk) val=half rise=3 targ v(bld8) val=half rise=1
 let bld_rise_ns = bld_rise*1e9
 
-* forced sense
-meas tran force_before_v max v(force) from=11n to=49n
-meas tran force_v find v(force) at=60n
-meas tran force_after_v max v(force) from=71n to=116n
+* forced search flagged
+meas tran force_before_v max v(forced) from=11n to=49n
+meas tran force_v find v(forced) at=60n
+meas tran force_after_v max v(forced) from=71n to=116n
 
 * encoder
 let addr = 1*(v(addr0) gt half) + 2*(v(addr1) gt half) + 4*(v(addr2) gt half) + 8*(v(addr3) gt half)
