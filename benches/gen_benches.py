@@ -372,7 +372,7 @@ def search_deck(name, title, stim):
     lines += ["* XSPICE parts set trtol to 1, which halves the time step everywhere; the analog circuit needs no such step",
               "set xtrtol=7", "run"]
     lines += [f"let {c} = v({source[c]})" for c in columns]
-    lines += [f"wrdata {name}.dat {' '.join(columns)}", ".endc", ".end"]
+    lines += [f"wrdata search.dat {' '.join(columns)}", ".endc", ".end"]
     (ROOT / f"benches/{name}.sp").write_text("\n".join(lines[:1] + [f"* {STAMP}"] + lines[1:] + [""]))
 
 
