@@ -8,8 +8,8 @@ XM3 arm_late arm_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 XM4 arm_late arm_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * sense clock, sized to swing the tail gate in about 40 ps at ss_cold
-XM5 sae_b SAE VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XM6 sae_b SAE VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XM5 sae_b SAE VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XM6 sae_b SAE VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.18 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * local reference
 * The switch settles the reference in about 0.2 ns. The dummy takes back half its channel charge,
@@ -22,14 +22,15 @@ XM8 ref arm_late ref VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 XC1 ref VSS sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
 
 * tail, wide enough that the pair and not the tail sets the current
-XM9 tail sae_b VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM9 tail sae_b VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * input pair, two fingers a side
-* 4 um2 a side gives 4.1 mV sigma for the pair. L = 0.25 rather than 0.5 halves the decision time.
-XM10 ml_drain ML tail VDD sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM11 ml_drain ML tail VDD sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM12 ref_drain ref tail VDD sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM13 ref_drain ref tail VDD sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 2 um2 a side gives 6.0 mV of offset sigma over 30 samples at tt, and half the first cut's
+* 4 um2 took 2.4 pJ off each search. L = 0.25 rather than 0.5 halves the decision time.
+XM10 ml_drain ML tail VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM11 ml_drain ML tail VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM12 ref_drain ref tail VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM13 ref_drain ref tail VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * regenerative pair, short for speed since the input pair's gain divides its offset
 * The reference side pulls its output up when ML is the higher input, so that output sets the flag.

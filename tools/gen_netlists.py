@@ -6,7 +6,7 @@ BITS = 16
 WORDS = 16
 SPICE = Path(__file__).resolve().parent.parent / "spice"
 # one finger of the latch's input device, copied from spice/sense_latch.spice
-LATCH_INPUT = "w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58"
+LATCH_INPUT = "w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58"
 # the replica line carries this many rows' load and is charged by two units, a row's source
 REPLICA_ROWS = 2
 # 16 row pitches of 3.75 um (rows 2 to 15 and the replica rows) and the status latch
