@@ -2,8 +2,6 @@
 
 SHELL := /bin/bash
 PYTHON ?= python3
-CONFIGS := $(wildcard signoff/*.toml)
-CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all rtl generated check-generated test sim signoff check clean
 
@@ -34,10 +32,9 @@ sim: rtl
 	tools/spice_run benches/function.sp tt > /dev/null
 	SIGNOFF_VDD=1.8 $(PYTHON) benches/measure.py function --dir build/run/function-tt --table
 
-# A whole-macro run holds about 3 GB (the kit's binned models are copied into every device),
-# so six at a time fit in 24 GB.
+# the macro's and the core's configurations side by side, jobs from the cores and the memory
 signoff: rtl
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run -j 6 $$config || exit 1; done
+	tools/run_signoff
 
 check:
 	@for stage in rtl check-generated test signoff; do \
