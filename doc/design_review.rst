@@ -4,7 +4,9 @@ Design review
 The architecture was reviewed before any design work by reviewers who had only the specification and the
 plan, and a second reading of the plan raised three more cases. Each finding below gives the case that
 failed, how serious it was, what changed, and the bench or run that now covers it. Cases R1 to R9 come from
-the first review, C1 to C3 from the second.
+the first review, C1 to C3 from the second. The whole macro was then reviewed again at typical, with runs
+of its own (mismatch seeds at ss_cold, a shortened low phase, other match-line source resistances, planted
+measurement errors); its cases are V1 to V9 and M1 to M6 in the second table.
 
 .. list-table::
    :header-rows: 1
@@ -106,3 +108,127 @@ the first review, C1 to C3 from the second.
      - After the last write the function bench searches for each of the 16 words once (rows 15 to 0), at
        every corner.
      - function bench, cycles 16 to 31.
+
+
+Review of the whole macro at typical
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The search delay had no room for mismatch: at ss_cold the trip spread with 0.36 ns of sigma, most
+       of it from a replica source of one unit, so mean plus 3 sigma came to about 6.05 ns against 6 ns.
+       The replica source also sat outside the drawn core.
+     - serious
+     - The replica source is two units, a row's source, charging two rows' load, so it keeps the half
+       rate and matches a row; it sits in the core's source row between rows 0 and 1. The bias diode
+       has six units instead of eight, so each unit runs at 6.7 uA: the race is a quarter shorter and
+       the units match better. A larger detector pair was tried and dropped (see the note on it).
+     - Row search_mismatch_delay (and search_mismatch_margin): the one-search deck benches/search_mc.sp,
+       a matched row turning into a single miss at bit 15, 10 mismatch samples at ss_cold, mean plus
+       3 sigma at most 6 ns.
+   * - V2
+     - A forced sense corrupted the next search: MLRST discharged the match lines before FORCE arrived,
+       and FORCE then held the whole next cycle. TRIP was sampled on the edge that cleared it.
+     - serious
+     - The detector makes the forced sense itself: a rising CLK edge that finds the flags not latched
+       sets the trip latch, and MLRST (CLK and DONE) waits until they are. DONE comes from a dummy
+       sense latch at the far end of SAE_R, holds through the high phase and clears when the next search
+       starts. The controller registers NOT DONE as FORCED, which marks ADDR and HIT of that edge invalid.
+       FORCE and TRIP are gone.
+     - search bench cycles 6 (2 ns low phase, forced) and 7 (the search after it): row search_cases
+       checks that the forced sense reads what each match line holds, FORCED, and every flag, ADDR and
+       HIT of the next search; row status_after_flags holds DONE after the last MATCH edge at every
+       corner; the controller's co-simulation bench checks FORCED.
+   * - V3
+     - The bias input sinks its 10 uA with the clock stopped, and nothing showed the wake-up from a gated
+       IBIAS source. The harness had no capacitance on IBIAS.
+     - serious
+     - The input diode stays on (cutting it inside would act at every trip). The harness carries 0.5 pF
+       on IBIAS and a meter, and can gate its source off with the output grounded.
+     - Standby bench prints ibias_ua beside idd_ua; wake bench benches/wake.sp (row wake_flagged): after
+       a 400 ns stop with the source gated off, every search is right or flagged, and wake_cycles gives
+       the cycles to a settled search at each corner (README).
+   * - V4
+     - The measurement tests passed with broken measurements (first MATCH edge, max and min swapped,
+       last SAE crossing, a missing search count taken as 1), and the offset test ran a copy of the deck.
+     - serious
+     - tests/test_measure.py gives every choice of a worst or an edge a known answer with unequal values
+       in both orders; tests/test_offset.sh runs benches/offset.sp itself with only an inserted offset
+       changed.
+     - make test: each planted error of the review makes a test fail (tried one by one on a copy).
+   * - V5
+     - The offset figure depended on the bench's match-line source resistance (+136 mV stiff to -9.6 mV
+       at 100 kohm), and its mean was reported nowhere.
+     - moderate
+     - The offset bench drives its match line from a real row of 16 cells with a single miss at bit 15.
+       That exposed a reference capacitor 9 fF smaller than the match line, which now matches it.
+     - latch_offset_sigma (30 samples at tt); README gives the mean beside the sigma and the flip point
+       of a matched row (benches/blocks/offset_matched_tb.sp).
+   * - V6
+     - The kick cancellation would drift once the core is drawn: the offset moves about 2.5 mV per fF
+       between the reference MIM and the match line.
+     - moderate
+     - The MIM is sized from the extracted match line of rows 0 and 1; rows 2 to 15 and the replica line
+       carry the same estimated route.
+     - core_offset_sigma on the extracted core at tt, ss_cold and ff_hot (signoff/cam_core.toml).
+   * - V7
+     - SAE_R, CHGB_R, MLRST_R, ARM_R, VBP, VBC and VREF crossed the rows with no wire load.
+     - moderate
+     - Every line that runs along the latch column carries 64 um of metal at 0.171 fF/um, scaled by wire,
+       from the core's edge past rows 2 to 15, the replica rows and the status latch; DONE too.
+     - every macro bench (spice/cam_analog.spice, written by tools/gen_netlists.py).
+   * - V8
+     - The delay was timed only on flags that change, never on the slowest decision.
+     - moderate
+     - Search bench cycles where rows 0 and 15 go from matched to a single miss at bit 0 (cycle 3) and at
+       bit 15 (cycle 5), and row 1 back from matched to a miss (cycle 4).
+     - search_delay and ml_margin at every corner; the one-search deck of V1.
+   * - V9
+     - CI time grew past its aim with the longer decks and the core's samples.
+     - moderate
+     - The mismatch row runs a one-search deck; the core's configuration runs beside the macro's on the
+       cores that the memory leaves (tools/run_signoff).
+     - .ci/run prints each stage's time and its CPU time; the README gives CI's wall time.
+   * - M1
+     - VBC settled at 0.14 V at ss_cold, putting its own sink in triode.
+     - minor
+     - The VBC branch carries one IBIAS: 0.30 V at ss_cold.
+     - DC runs in the note on VBC headroom; search and function benches at ss_cold.
+   * - M2
+     - With the clock stopped high, the bias and detector draw about 89 uA at tt.
+     - minor
+     - The pin table states that a stopped clock is held low.
+     - README pins table.
+   * - M3
+     - With VREF at 0 V the detector pulsed SAE three or four times in every high phase.
+     - minor
+     - SAE is the NOR of the latch and MLRST, so restore gates it off. A balanced status dummy then
+       stalled the reset with VREF at 0 V; it now takes either decision and has a small skew.
+     - search bench with VVREF at 0 V (make crossings): one SAE and one DONE per search.
+   * - M4
+     - search.sp and standby.sp claimed the detector starts tripped but set the armed state, so each run
+       made a stray search at t = 0.
+     - minor
+     - benches/gen_benches.py starts every bench in the stopped state after a search: detector tripped,
+       status set, every flag held, the IBIAS pin at its level.
+     - every macro bench.
+   * - M5
+     - Several key sizes had no reason beside them.
+     - minor
+     - Reasons added for the row and replica source units, the detector's pair and mirror, the VBC
+       triode device and the bias sinks.
+     - spice/ files.
+   * - M6
+     - The energy split pointed at the latches (5.7 pJ of 10.9 pJ).
+     - minor
+     - The latch input pair and tail are half size: 6.0 mV of offset sigma and about 2.4 pJ less a
+       search.
+     - search_energy at tt; latch_offset_sigma.

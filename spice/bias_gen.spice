@@ -45,12 +45,12 @@ XHP2 DP ENB VBP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd
 
 * VBC branch, 1 x IBIAS
 * At twice IBIAS the stack pulled VBC to 0.14 V at ss_cold and put its own sink in triode. One
-* IBIAS gives 0.30 V there and still leaves the source units 0.22 V of drain.
+* IBIAS gives 0.30 V there and still leaves the source units 0.19 V of drain.
 XMN5 SC IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSC DC EN SC VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * VBC self-cascode
-* The narrow triode device on top sets the source units' drain voltage (0.22 V at ss_cold, 0.28 V
+* The narrow triode device on top sets the source units' drain voltage (0.17 V at fs_cold to 0.25 V
 * at ff_hot), and it tracks the cascodes across corners because both share the gate and the process.
 XMT1 AC VBC VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMD1 DC VBC AC VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.18 ad=0.435 as=0.435 pd=3.58 ps=3.58
