@@ -32,10 +32,13 @@ XCELL bl blb wl sl slb ml vdd 0 cam_cell
 .tran 20p 40n
 .control
 run
+let half = v(vdd)[0]/2
 meas tran d_after_write1 find v(xcell.d) at=11n
 meas tran ml_match find v(ml) at=11n
 meas tran d_after_write0 find v(xcell.d) at=31n
 meas tran ml_miss find v(ml) at=31n
-meas tran t_flip trig v(wl) val={vdd/2} rise=1 targ v(xcell.d) val={vdd/2} rise=1
+meas tran t_flip trig v(wl) val=half rise=1 targ v(xcell.d) val=half rise=1
+let t_flip_ns = t_flip*1e9
+echo t_flip_ns = $&t_flip_ns
 .endc
 .end

@@ -3,6 +3,7 @@
 .include spice/row_source.spice
 .include spice/replica_source.spice
 .include spice/trip_detector.spice
+.include spice/sense_status.spice
 
 * stand-in for the control-line drivers, fanout about 4
 .subckt line_buffer IN OUT VDD VSS
@@ -17,6 +18,7 @@ VDDB vddb 0 {vdd}
 VDDS vdds 0 {vdd}
 VDDT vddt 0 {vdd}
 VDDL vddl 0 {vdd}
+VDDST vddst 0 {vdd}
 
 * IBIAS, 10 uA from a high-impedance source that clamps near the supply
 IIB 0 ibias 10u
@@ -26,20 +28,18 @@ VIB ibclamp 0 {vdd-0.55}
 .model dclamp d is=1e-14
 CIB ibias 0 0.5p
 
-* clock stopped low after the third search, FORCE held low, VREF decoupled
+* clock stopped low after the third search, VREF decoupled
 VCLK clksrc 0 pwl(0 {vdd} 10n {vdd} 10.1n 0 20n 0 20.1n {vdd} 30n {vdd} 30.1n 0
 + 40n 0 40.1n {vdd} 50n {vdd} 50.1n 0)
 RCLK clksrc clk 100
 CCLK clk 0 {10f*wire}
-VFORCE forcesrc 0 0
-RFORCE forcesrc force 1k
 VVREF vrefsrc 0 0.2
 RVREF vrefsrc vref 1k
 CVREF vref 0 2p
 
 * bias and detector
 XBIAS ibias en vbp vbc vbt vddb 0 bias_gen
-XDET rml vref vbt clk force trip biasen sae chgbd mlrstd arm vddt 0 trip_detector
+XDET rml vref vbt clk done biasen sae chgbd mlrstd arm vddt 0 trip_detector
 CBP vbp 0 {20f*wire}
 CBC vbc 0 {20f*wire}
 
@@ -53,7 +53,10 @@ CCHG chgb 0 {30f*wire}
 CRST mlrst 0 {30f*wire}
 CSAE saeo 0 {150f*wire}
 CARM armo 0 {150f*wire}
-CTRIP trip 0 5f
+
+* flags-latched status on the far end of the buffered sense and arm lines, as across the rows
+XSTAT vref saeo armo done vddst 0 sense_status
+CDONE done 0 {10.9f*wire}
 
 * replica; its detector gate is the extra load over a row
 XREP rml vbp vbc chgb mlrst vdds 0 replica_source
@@ -106,19 +109,19 @@ VML15 ml15 0 1.1
 .ic v(vbp)={vdd} v(vbc)={vdd}
 
 .control
-save v(vddl) v(clk) v(rml) v(vref) v(trip) v(chgb) v(ml0) v(ml1) v(vbp) v(vbc) v(vbt) v(en) i(vsen0) i(vml15)
-+ i(vddb) i(vdds) i(vddt) i(vddl) v(ibias)
+save v(vddl) v(clk) v(rml) v(vref) v(sae) v(done) v(mlrst) v(chgb) v(ml0) v(ml1) v(vbp) v(vbc) v(vbt) v(en) i(vsen0) i(vml15)
++ i(vddb) i(vdds) i(vddt) i(vddl) i(vddst) v(ibias)
 tran 10p 100n
 meas tran supply find v(vddl) at=1n
 let half = supply/2
 
-* searches after the rail start (1) and settled (2)
+* searches after the rail start (1) and settled (2), each trip read at SAE
 meas tran clk1 when v(clk)=$&half fall=1
 meas tran cross1 when v(rml)=v(vref) cross=1 from=10n to=20n
-meas tran trip1 when v(trip)=$&half rise=1 from=10n to=20n
+meas tran trip1 when v(sae)=$&half rise=1 from=10n to=20n
 meas tran clk2 when v(clk)=$&half fall=2
 meas tran cross2 when v(rml)=v(vref) cross=1 from=30n to=40n
-meas tran trip2 when v(trip)=$&half rise=1 from=30n to=40n
+meas tran trip2 when v(sae)=$&half rise=1 from=30n to=40n
 meas tran chgb2 when v(chgb)=$&half rise=1 from=30.5n to=40n
 let replica1_ns = (cross1 - clk1)*1e9
 let replica2_ns = (cross2 - clk2)*1e9
@@ -132,6 +135,20 @@ echo detector_delay_wake_ns = $&detector1_ns
 echo detector_delay_ns = $&detector2_ns
 echo trip_after_clk_ns = $&trip_after_clk_ns
 echo chgb_after_trip_ns = $&chgb_after_trip_ns
+
+* status after the sense, and the match-line reset it lets through in the next restore
+meas tran done2 when v(done)=$&half rise=1 from=30n to=40n
+meas tran rise2 when v(clk)=$&half rise=2
+meas tran mlrst2 when v(mlrst)=$&half rise=1 from=39n to=50n
+meas tran ml_reset find v(ml0) at=49.9n
+let done_after_trip_ns = (done2 - trip2)*1e9
+let done_before_rise_ns = (rise2 - done2)*1e9
+let mlrst_after_rise_ns = (mlrst2 - rise2)*1e9
+let ml_reset_mv = ml_reset*1e3
+echo done_after_trip_ns = $&done_after_trip_ns
+echo done_before_rise_ns = $&done_before_rise_ns
+echo mlrst_after_rise_ns = $&mlrst_after_rise_ns
+echo ml_reset_mv = $&ml_reset_mv
 
 * match lines at the trip and at the end of the search
 meas tran ml_match_at_trip find v(ml0) at=$&trip2
@@ -173,21 +190,24 @@ echo vbc_wake_ns = $&vbc_wake_ns
 echo vbc_wake_30mv_ns = $&vbc_wake30_ns
 
 * standby with the clock stopped low after the third trip
-meas tran trip3 when v(trip)=$&half rise=1 from=50n to=60n
+meas tran trip3 when v(sae)=$&half rise=1 from=50n to=60n
 meas tran ib_stop avg i(vddb) from=80n to=100n
 meas tran is_stop avg i(vdds) from=80n to=100n
 meas tran it_stop avg i(vddt) from=80n to=100n
 meas tran il_stop avg i(vddl) from=80n to=100n
-let standby_na = -(ib_stop + is_stop + it_stop + il_stop)*1e9
+meas tran ist_stop avg i(vddst) from=80n to=100n
+let standby_na = -(ib_stop + is_stop + it_stop + il_stop + ist_stop)*1e9
 let standby_bias_na = -ib_stop*1e9
 let standby_sources_na = -is_stop*1e9
 let standby_detector_na = -it_stop*1e9
 let standby_buffers_na = -il_stop*1e9
+let standby_status_na = -ist_stop*1e9
 echo standby_na = $&standby_na
 echo standby_bias_na = $&standby_bias_na
 echo standby_sources_na = $&standby_sources_na
 echo standby_detector_na = $&standby_detector_na
 echo standby_buffers_na = $&standby_buffers_na
+echo standby_status_na = $&standby_status_na
 meas tran vbp_stop find v(vbp) at=100n
 meas tran vbc_stop find v(vbc) at=100n
 meas tran ibias_pin_stop find v(ibias) at=100n
