@@ -3,7 +3,7 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 
-.PHONY: all rtl generated check-generated test sim signoff check clean
+.PHONY: all rtl generated check-generated test sim signoff check clean crossings
 
 all: rtl
 
@@ -35,6 +35,10 @@ sim: rtl
 # the macro's and the core's configurations side by side, jobs from the cores and the memory
 signoff: rtl
 	tools/run_signoff
+
+# block benches at the crossings of the supply and temperature ranges, outside CI; rewrites doc/crossings.md
+crossings: rtl
+	$(PYTHON) tools/crossings.py -j 2
 
 check:
 	@for stage in rtl check-generated test signoff; do \
