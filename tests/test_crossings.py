@@ -216,9 +216,10 @@ class Corners(unittest.TestCase):
         "ss_cold": ("ss", "-20", "1.62", "1.14", "high"),
         "ss_cold_hv": ("ss", "-20", "1.98", "1.14", "high"),
         "ff_hot_lv": ("ff", "85", "1.62", "0.87", "low"),
-        "ss_hot_rclow": ("ss", "85", "1.62", "0.87", "low"),
-        "ff_hot_rchigh": ("ff", "85", "1.98", "1.14", "high"),
-        "ff/-20/1.62/1.14/high": ("ff", "-20", "1.62", "1.14", "high"),
+        "ss_cold_hv_rclow": ("ss", "-20", "1.98", "0.87", "low"),
+        "ff_cold_hv_rchigh": ("ff", "-20", "1.98", "1.14", "high"),
+        "tt": ("tt", "27", "1.8", "1.0", "typical"),
+        "ss/85/1.62/0.87/low": ("ss", "85", "1.62", "0.87", "low"),
     }
 
     def test_settings(self):

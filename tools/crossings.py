@@ -18,12 +18,12 @@ BEGIN = "<!-- results of make crossings: everything down to the end mark is rewr
 END = "<!-- end of the results of make crossings -->"
 VREF = 0.2
 
-CROSSINGS = ["tt", "ss_cold", "ss_cold_hv", "ff_hot_lv", "ss_hot_rclow", "ff_hot_rchigh"]
+CROSSINGS = ["tt", "ss_cold", "ss_cold_hv", "ff_hot_lv", "ss_cold_hv_rclow", "ff_cold_hv_rchigh"]
 
 # the other temperatures and supplies of each passive pairing, run on the whole macro to show the choice
 CHOICES = {
-    "ss_hot_rclow": ["ss/-20/1.62/0.87/low", "ss/-20/1.98/0.87/low", "ss/85/1.98/0.87/low"],
-    "ff_hot_rchigh": ["ff/85/1.62/1.14/high", "ff/-20/1.62/1.14/high", "ff/-20/1.98/1.14/high"],
+    "ss_cold_hv_rclow": ["ss/-20/1.62/0.87/low", "ss/85/1.62/0.87/low", "ss/85/1.98/0.87/low"],
+    "ff_cold_hv_rchigh": ["ff/85/1.98/1.14/high", "ff/85/1.62/1.14/high", "ff/-20/1.62/1.14/high"],
 }
 CHOICE_BENCH = "search_mc"
 
