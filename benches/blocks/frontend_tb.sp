@@ -58,9 +58,9 @@ CARM armo 0 {150f*wire}
 XSTAT vref saeo armo done vddst 0 sense_status
 CDONE done 0 {10.9f*wire}
 
-* replica; its detector gate is the extra load over a row
+* replica, two units into two rows' load; its detector gate is the extra load
 XREP rml vbp vbc chgb mlrst vdds 0 replica_source
-CRML rml 0 {52f+14f*wire}
+CRML rml 0 {2*(52f+14f*wire)}
 
 * row 0 matched, with its current sensed
 XROW0 ml0s vbp vbc chgb mlrst vdds 0 row_source
