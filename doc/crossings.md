@@ -1,0 +1,292 @@
+# Crossings of the supply and temperature ranges
+
+The sign-off corners pair slow devices with -20 C, 1.62 V and heavy passives, and fast devices with
+85 C, 1.98 V and light passives. The specification's ranges (1.62 to 1.98 V, -20 to 85 C) allow other
+crossings, so before the corners count as closed we run the shortest bench of each block once at each
+of them. None of these runs is part of sign-off or CI.
+
+`make crossings` builds the controller and runs every bench at every crossing through tools/spice_run,
+two simulations at a time. It takes about two minutes and rewrites the Results section below. Each
+run keeps its folder in build/run, named after the deck and the crossing, and the figures of the whole
+run go to build/crossings/results.json. A run that does not simulate, prints an error or a failed
+measure, leaves out a figure or prints one that does not read as a number fails, as does a measure
+that refuses its waveforms.
+
+## Crossings
+
+tt runs with the crossings as a reference. Wire scales the estimated wire loads, and R and C is the
+kit's passive corner, which also sets the MIM capacitors.
+
+| Name | Devices | Temperature | Supply | Wire | R and C | Why |
+|---|---|---|---|---|---|---|
+| tt | tt | 27 C | 1.8 V | 1.0 | typical | Typical reference |
+| ss_cold | ss | -20 C | 1.62 V | 1.14 | high | Slow and cold at the low supply, the same as the sign-off corner ss_cold |
+| ss_cold_hv | ss | -20 C | 1.98 V | 1.14 | high | Slow and cold at the high supply |
+| ff_hot_lv | ff | 85 C | 1.62 V | 0.87 | low | Fast and hot at the low supply |
+| ss_cold_hv_rclow | ss | -20 C | 1.98 V | 0.87 | low | Slow devices with light passives, where the status lead over the last flag is smallest (0.079 ns against 0.107 to 0.130 ns) |
+| ff_cold_hv_rchigh | ff | -20 C | 1.98 V | 1.14 | high | Fast devices with heavy passives, where the status lead and the match-line margin are smallest (0.075 ns and 616 mV) |
+
+For the two pairings of passives against devices we ran the one-search bench of the whole macro at
+all four points of temperature and supply, and took the point where the figure nearest its limit is
+worst. That figure is the status lead, the time from the last MATCH edge to the rise of DONE, which
+must stay positive. The search delay keeps at least 1.8 ns from its limit and the margin at least
+530 mV. At 85 C and 1.98 V the fast pairing's lead is 0.076 ns, the same as at -20 C within a
+picosecond, and the smaller margin at -20 C decided it. The last table of the results shows all four points of each pairing on
+every run, so a design change that moves the worst point shows up there.
+
+We read the trend as the status dummy's narrow tail costing it least against the rows at 1.98 V,
+where every tail has the most overdrive. We have not checked that reading with a bench of its own.
+
+## Benches
+
+| Bench | Deck | Blocks |
+|---|---|---|
+| cam_cell | benches/blocks/cam_cell_tb.sp | cam_cell, written and searched through the bit-line, search-line and word-line drivers |
+| sense_latch | benches/blocks/sense_latch_tb.sp | sense_latch, two rows through two searches |
+| frontend | benches/blocks/frontend_tb.sp | bias_gen, row_source, replica_source, trip_detector, and sense_status as the source of DONE |
+| cam_ctrl | benches/blocks/cam_ctrl_tb.sp | cam_ctrl, co-simulated through d_cosim (needs `make rtl`) |
+| search_mc | benches/search_mc.sp and the search measure | sl_driver, bl_driver, wl_driver, ctl_driver, sense_status and the replica row, in one search of the whole macro |
+
+Each bench is judged against its own checks and against the specification's rows where they apply,
+as listed under each bench in the results. The limits on levels that follow the supply are written
+as fractions of VDD.
+
+Two block benches had to be brought up to date first.
+
+- The trip detector lost its FORCE and TRIP pins and gained DONE. The front-end bench now takes DONE
+  from a sense_status on its buffered SAE and ARM lines, loaded like the macro's DONE line and fed from
+  a supply of its own so that its standby current reads apart. Each trip is read at SAE. The bench
+  also prints how long DONE follows the trip, how long before the next rising edge it comes (if it
+  came after, that edge would force a sense), how soon the match-line reset follows the edge, and the
+  match line left after the reset.
+- The replica source now has two units, so the front-end bench gives the replica two rows' load.
+  With one row's load it charged at about 0.7 of the row rate, and the matched line sat at 0.39 V
+  at the trip. It now sits at 0.60 V there at tt, as the sense latch bench assumes.
+- The cell bench's flip time measure failed at every corner, because a parameter expression does not
+  evaluate inside .control. It now takes half the supply from the run.
+
+The summary table gives each run's verdict and its binding figure, the check with the least headroom
+as a fraction of its limit. A check whose limit is zero uses a scale of its own instead: 1 ns for the
+status lead, the 10 ns low phase for DONE before the rising edge, and 80 mV for the signs of the latch
+inputs. Counts, written levels and rail levels bind only when they fail.
+
+## What these runs leave out
+
+- The cell bench has no wire or MIM load, so ss_cold_hv and ss_cold_hv_rclow give it the same figures.
+- The controller is RTL at zero delay behind the d_cosim bridges, so a crossing changes only its pin
+  levels. Its timing at the crossings waits for the stock flow, an open item of sign-off.
+- Every run is at nominal devices, without mismatch samples. Sign-off draws mismatch for the one-search
+  bench at ss_cold alone.
+- The front end's standby figure is printed but not judged. The specification's standby row is the
+  whole macro's at ff_hot, and the standby bench is not one of these.
+- The drivers, the status latch and the replica row have no bench of their own and are covered only
+  through the one search.
+
+## Results
+
+<!-- results of make crossings: everything down to the end mark is rewritten by it -->
+
+Made by `python3 tools/crossings.py -j 2` on commit b69dc3c, run from 2026-12-21 23:00:20 to 2026-12-21 23:02:04 UTC.
+
+| Bench | tt | ss_cold | ss_cold_hv | ff_hot_lv | ss_cold_hv_rclow | ff_cold_hv_rchigh |
+|---|---|---|---|---|---|---|
+| cam_cell | pass, ml_miss = 0.04731 | pass, ml_miss = 0.05774 | pass, ml_miss = 0.04608 | pass, ml_miss = 0.04967 | pass, ml_miss = 0.04608 | pass, ml_miss = 0.033 |
+| sense_latch | pass, miss_input_mv = -169.2 | pass, miss_input_mv = -168 | pass, miss_input_mv = -164.9 | pass, miss_input_mv = -171.4 | pass, miss_input_mv = -175.3 | pass, miss_input_mv = -172.2 |
+| frontend | pass, done_before_rise_ns = 5.398 | pass, done_before_rise_ns = 4.517 | pass, done_before_rise_ns = 5.348 | pass, done_before_rise_ns = 5.46 | pass, done_before_rise_ns = 5.517 | pass, done_before_rise_ns = 5.985 |
+| cam_ctrl | pass, failures = 0 | pass, failures = 0 | pass, failures = 0 | pass, failures = 0 | pass, failures = 0 | pass, failures = 0 |
+| search_mc | pass, done_lead_ns = 0.0988 | pass, done_lead_ns = 0.1343 | pass, done_lead_ns = 0.0808 | pass, done_lead_ns = 0.1021 | pass, done_lead_ns = 0.0789 | pass, done_lead_ns = 0.0752 |
+
+### cam_cell
+
+Blocks: cam_cell, bl_driver, sl_driver, wl_driver. Deck benches/blocks/cam_cell_tb.sp.
+
+Commands, with CROSSING for the crossing's name:
+
+```
+tools/spice_run benches/blocks/cam_cell_tb.sp CROSSING
+```
+
+Checks:
+
+- d_after_write1 >= 0.9 x VDD (bench: a 1 is written)
+- d_after_write0 <= 0.1 x VDD (bench: a 0 is written)
+- ml_miss <= 0.2 (bench: one conducting stack holds ML below VREF)
+- ml_match >= 0.4 (bench: a matched ML charges past twice VREF)
+- t_flip_ns >= 0 (bench: the cell flips after its word line)
+
+| Crossing | VDD | Temp | d_after_write1 | d_after_write0 | ml_match | ml_miss | t_flip_ns | Verdict |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.8 | 27 | 1.8 | 1.951e-07 | 1.461 | 0.04731 | 0.1212 | pass |
+| ss_cold | 1.62 | -20 | 1.62 | 1.867e-07 | 1.457 | 0.05774 | 0.2053 | pass |
+| ss_cold_hv | 1.98 | -20 | 1.98 | 2.358e-08 | 1.456 | 0.04608 | 0.122 | pass |
+| ff_hot_lv | 1.62 | 85 | 1.62 | 1.471e-07 | 1.467 | 0.04967 | 0.1192 | pass |
+| ss_cold_hv_rclow | 1.98 | -20 | 1.98 | 2.358e-08 | 1.456 | 0.04608 | 0.122 | pass |
+| ff_cold_hv_rchigh | 1.98 | -20 | 1.98 | -4.223e-09 | 1.456 | 0.033 | 0.07892 | pass |
+
+### sense_latch
+
+Blocks: sense_latch. Deck benches/blocks/sense_latch_tb.sp.
+
+Commands, with CROSSING for the crossing's name:
+
+```
+tools/spice_run benches/blocks/sense_latch_tb.sp CROSSING
+```
+
+Checks:
+
+- errors <= 0 (bench: flags right and held)
+- match_input_mv >= 0 (bench: matched input keeps its sign at the decision)
+- miss_input_mv <= 0 (bench: missed input keeps its sign at the decision)
+- match_a1 >= 0.9 x VDD (bench: latch resolved)
+- hold_a1 >= 0.9 x VDD (bench: latch resolved)
+- match_b2 >= 0.9 x VDD (bench: latch resolved)
+- hold_b2 >= 0.9 x VDD (bench: latch resolved)
+- match_b1 <= 0.1 x VDD (bench: latch resolved)
+- hold_b1 <= 0.1 x VDD (bench: latch resolved)
+- match_a2 <= 0.1 x VDD (bench: latch resolved)
+- hold_a2 <= 0.1 x VDD (bench: latch resolved)
+
+| Crossing | VDD | Temp | errors | delay_ns | regen_ns | match_input_mv | miss_input_mv | kick_mv | supply_ua | Verdict |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.8 | 27 | 0 | 0.4228 | 0.1915 | 430.7 | -169.2 | -16.49 | 6.715 | pass |
+| ss_cold | 1.62 | -20 | 0 | 0.6474 | 0.3185 | 367.1 | -168 | -26.14 | 5.425 | pass |
+| ss_cold_hv | 1.98 | -20 | 0 | 0.4027 | 0.1774 | 358.2 | -164.9 | -11.05 | 7.339 | pass |
+| ff_hot_lv | 1.62 | 85 | 0 | 0.4384 | 0.2028 | 520.9 | -171.4 | -20.93 | 6.193 | pass |
+| ss_cold_hv_rclow | 1.98 | -20 | 0 | 0.3947 | 0.1779 | 506.2 | -175.3 | -21.2 | 7.2 | pass |
+| ff_cold_hv_rchigh | 1.98 | -20 | 0 | 0.3005 | 0.1358 | 360.2 | -172.2 | -4.686 | 7.429 | pass |
+
+### frontend
+
+Blocks: bias_gen, row_source, replica_source, trip_detector, with sense_status on the sense line. Deck benches/blocks/frontend_tb.sp.
+
+Commands, with CROSSING for the crossing's name:
+
+```
+tools/spice_run benches/blocks/frontend_tb.sp CROSSING
+```
+
+Checks:
+
+- ml_margin_at_trip_mv >= 80 (spec: match-line margin at least 80 mV)
+- done_before_rise_ns >= 0 (bench: status latched before the rising edge)
+- ml_reset_mv <= 20 (bench: ML reset below a tenth of VREF)
+
+| Crossing | VDD | Temp | replica_cross_ns | detector_delay_ns | trip_after_clk_ns | done_before_rise_ns | ml_margin_at_trip_mv | ml_reset_mv | row_current_ua | row_current_at_1v1_ua | vbc_wake_ns | standby_na | Verdict |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.8 | 27 | 2.934 | 0.9488 | 3.883 | 5.398 | 535 | 0.0581 | 12.85 | 12.03 | 14.08 | 241.6 | pass |
+| ss_cold | 1.62 | -20 | 3.266 | 1.113 | 4.378 | 4.517 | 536.9 | 0.06931 | 12.01 | 11.47 | 13.99 | 218 | pass |
+| ss_cold_hv | 1.98 | -20 | 2.981 | 0.9692 | 3.951 | 5.348 | 535.2 | 0.05217 | 13.34 | 12.94 | 19.14 | 223.7 | pass |
+| ff_hot_lv | 1.62 | 85 | 2.881 | 0.9177 | 3.799 | 5.46 | 531 | 0.06516 | 12.36 | 10.81 | 9.962 | 697.7 | pass |
+| ss_cold_hv_rclow | 1.98 | -20 | 2.862 | 0.9565 | 3.818 | 5.517 | 544.2 | 0.05095 | 13.17 | 12.72 | 13.83 | 226.7 | pass |
+| ff_cold_hv_rchigh | 1.98 | -20 | 2.734 | 0.7558 | 3.49 | 5.985 | 514.4 | 0.03375 | 13.92 | 12.71 | 13.65 | 201.8 | pass |
+
+### cam_ctrl
+
+Blocks: cam_ctrl through d_cosim. Deck benches/blocks/cam_ctrl_tb.sp.
+
+Commands, with CROSSING for the crossing's name:
+
+```
+tools/spice_run benches/blocks/cam_ctrl_tb.sp CROSSING
+```
+
+Checks:
+
+- failures <= 0 (bench: word lines, bit-line data, FORCED, ADDR and HIT)
+
+| Crossing | VDD | Temp | failures | wl6_rise_ns | wl5_fall_ns | bld_rise_ns | Verdict |
+|---|---|---|---|---|---|---|---|
+| tt | 1.8 | 27 | 0 | 0.258 | 0.258 | 0.258 | pass |
+| ss_cold | 1.62 | -20 | 0 | 0.258 | 0.2616 | 0.258 | pass |
+| ss_cold_hv | 1.98 | -20 | 0 | 0.258 | 0.258 | 0.258 | pass |
+| ff_hot_lv | 1.62 | 85 | 0 | 0.258 | 0.2616 | 0.258 | pass |
+| ss_cold_hv_rclow | 1.98 | -20 | 0 | 0.258 | 0.258 | 0.258 | pass |
+| ff_cold_hv_rchigh | 1.98 | -20 | 0 | 0.258 | 0.258 | 0.258 | pass |
+
+### search_mc
+
+Blocks: sl_driver, bl_driver, wl_driver, ctl_driver, sense_status, replica row, in the whole macro. Deck benches/search_mc.sp.
+
+Commands, with CROSSING for the crossing's name:
+
+```
+tools/spice_run benches/search_mc.sp CROSSING
+SIGNOFF_VDD=<supply of the crossing> python3 benches/measure.py search --cases tests/cases/search_mc_cycles.txt --dir build/run/search_mc-CROSSING
+```
+
+Checks:
+
+- delay_ns <= 6 (spec: search delay at most 6 ns)
+- margin_mv >= 80 (spec: match-line margin at least 80 mV)
+- errors <= 0 (spec: flags, FORCED, ADDR and HIT right)
+- done_lead_ns >= 0 (project row: status rises after the last flag)
+- kick_mv >= 0 (bench: latch input keeps its sign after the kick)
+
+| Crossing | VDD | Temp | delay_ns | margin_mv | kick_mv | done_lead_ns | errors | checks | Verdict |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.8 | 27 | 3.457 | 669.4 | 149.5 | 0.0988 | 0 | 22 | pass |
+| ss_cold | 1.62 | -20 | 3.895 | 636.7 | 123.1 | 0.1343 | 0 | 22 | pass |
+| ss_cold_hv | 1.98 | -20 | 3.408 | 651.5 | 147.6 | 0.0808 | 0 | 22 | pass |
+| ff_hot_lv | 1.62 | 85 | 3.469 | 690.5 | 144 | 0.1021 | 0 | 22 | pass |
+| ss_cold_hv_rclow | 1.98 | -20 | 3.422 | 692.5 | 172.4 | 0.0789 | 0 | 22 | pass |
+| ff_cold_hv_rchigh | 1.98 | -20 | 2.768 | 616.5 | 185.4 | 0.0752 | 0 | 22 | pass |
+
+### Temperature and supply of the passive pairings
+
+Bench search_mc at each temperature and supply of the pairing; the first row of each is the crossing.
+
+| Pairing | Run | VDD | Temp | delay_ns | margin_mv | kick_mv | done_lead_ns | errors | checks | Verdict |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_hv_rclow | ss_cold_hv_rclow | 1.98 | -20 | 3.422 | 692.5 | 172.4 | 0.0789 | 0 | 22 | pass |
+| ss_cold_hv_rclow | ss/-20/1.62/0.87/low | 1.62 | -20 | 3.891 | 674 | 132.1 | 0.1304 | 0 | 22 | pass |
+| ss_cold_hv_rclow | ss/85/1.62/0.87/low | 1.62 | 85 | 4.193 | 709.5 | 99.34 | 0.1152 | 0 | 22 | pass |
+| ss_cold_hv_rclow | ss/85/1.98/0.87/low | 1.98 | 85 | 3.641 | 694.3 | 136.8 | 0.1068 | 0 | 22 | pass |
+| ff_cold_hv_rchigh | ff_cold_hv_rchigh | 1.98 | -20 | 2.768 | 616.5 | 185.4 | 0.0752 | 0 | 22 | pass |
+| ff_cold_hv_rchigh | ff/85/1.98/1.14/high | 1.98 | 85 | 3.049 | 646.7 | 154.5 | 0.0761 | 0 | 22 | pass |
+| ff_cold_hv_rchigh | ff/85/1.62/1.14/high | 1.62 | 85 | 3.509 | 656.9 | 127.6 | 0.0984 | 0 | 22 | pass |
+| ff_cold_hv_rchigh | ff/-20/1.62/1.14/high | 1.62 | -20 | 3.282 | 638.4 | 151.6 | 0.1139 | 0 | 22 | pass |
+
+
+<!-- end of the results of make crossings -->
+
+## Failures
+
+None of the 36 runs recorded above (commit b69dc3c, 2026-12-21) failed. Every bench simulated at
+every crossing, printed all its figures without an error or a failed measure, and met every check.
+This section and the next were written for that run.
+
+## Observations
+
+These were read from the runs above and from two more, named below. None of them breaks a limit.
+
+The status lead is the binding figure of the whole-macro bench at every crossing, from 0.075 ns at
+ff_cold_hv_rchigh to 0.134 ns at ss_cold. It is checked on nominal devices only, so we suggest that
+the one-search bench's mismatch samples also report it at ff_cold_hv_rchigh.
+
+With slow devices the macro is slower at 85 C than at -20 C. With light passives the one search takes
+4.19 ns at 85 C and 1.62 V (the last table of the results), against 3.89 ns at -20 C. We also ran the
+whole macro and the front end once with heavy passives, on commit b69dc3c on 2026-12-21 at 23:02 UTC.
+
+```
+tools/spice_run benches/search_mc.sp ss/85/1.62/1.14/high
+SIGNOFF_VDD=1.62 python3 benches/measure.py search --cases tests/cases/search_mc_cycles.txt --dir build/run/search_mc-ss_85_1.62_1.14_high
+tools/spice_run benches/blocks/frontend_tb.sp ss/85/1.62/1.14/high
+```
+
+| Figure | ss at 85 C, 1.62 V, heavy passives | ss_cold |
+|---|---|---|
+| Search delay (ns) | 4.24 | 3.90 |
+| Sense after the falling edge (ns) | 4.01 | 3.68 |
+| Matched ML at the sense (V) | 0.788 | 0.714 |
+| Single-miss ML at the sense (V) | 0.112 | 0.077 |
+| Latch input after the kick (mV) | 88 | 123 |
+| Front end: detector delay (ns) | 1.19 | 1.11 |
+| Front end: row current (uA) | 11.8 | 12.0 |
+
+The sense comes 0.32 ns later while the rows charge at nearly the same rate, so the matched line is
+higher at the sense. The front end puts 0.07 ns of that in the detector and none in the replica's
+crossing (3.27 ns in both), and we have not traced the rest. The single-miss line also sits higher,
+which leaves its latch a smaller input. The sign-off corners have no slow device at 85 C, so ss_cold
+may not be the slowest corner of the macro. The corners are locked, and we suggest that the owners
+of the specification look at ss at 85 C.
