@@ -145,6 +145,17 @@ BENCHES = [
         ],
         measure=["search", "--cases", "tests/cases/search_mc_cycles.txt"],
         minutes=30),
+    Bench(
+        "vref_missing", "benches/blocks/vref_missing_tb.sp",
+        "trip_detector and sense_status with the sense reference at 0 V, in the whole macro",
+        figures=["sae_in_restore_v", "done_lowest_v"],
+        shown=["sae_in_restore_v", "done_lowest_v"],
+        checks=[
+            Check("sae_in_restore_v", "max", lambda vdd: 0.1 * vdd, "bench: no sense pulse in restore", scale=0),
+            Check("done_lowest_v", "min", lambda vdd: 0.9 * vdd, "bench: every search marks its flags latched", scale=0),
+        ],
+        needs="build/rtl/cam_ctrl.vvp",
+        minutes=30),
 ]
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)")

@@ -86,167 +86,35 @@ inputs. Counts, written levels and rail levels bind only when they fail.
 
 <!-- results of make crossings: everything down to the end mark is rewritten by it -->
 
-Made by `python3 tools/crossings.py -j 2` on commit b69dc3c, run from 2026-12-21 23:00:20 to 2026-12-21 23:02:04 UTC.
+Made by `python3 tools/crossings.py -j 2 --benches vref_missing` on commit 2b79c6a, with uncommitted changes to oc/crossings.md, tools/crossings.py, run from 2026-12-21 23:07:39 to 2026-12-21 23:09:37 UTC.
 
 | Bench | tt | ss_cold | ss_cold_hv | ff_hot_lv | ss_cold_hv_rclow | ff_cold_hv_rchigh |
 |---|---|---|---|---|---|---|
-| cam_cell | pass, ml_miss = 0.04731 | pass, ml_miss = 0.05774 | pass, ml_miss = 0.04608 | pass, ml_miss = 0.04967 | pass, ml_miss = 0.04608 | pass, ml_miss = 0.033 |
-| sense_latch | pass, miss_input_mv = -169.2 | pass, miss_input_mv = -168 | pass, miss_input_mv = -164.9 | pass, miss_input_mv = -171.4 | pass, miss_input_mv = -175.3 | pass, miss_input_mv = -172.2 |
-| frontend | pass, done_before_rise_ns = 5.398 | pass, done_before_rise_ns = 4.517 | pass, done_before_rise_ns = 5.348 | pass, done_before_rise_ns = 5.46 | pass, done_before_rise_ns = 5.517 | pass, done_before_rise_ns = 5.985 |
-| cam_ctrl | pass, failures = 0 | pass, failures = 0 | pass, failures = 0 | pass, failures = 0 | pass, failures = 0 | pass, failures = 0 |
-| search_mc | pass, done_lead_ns = 0.0988 | pass, done_lead_ns = 0.1343 | pass, done_lead_ns = 0.0808 | pass, done_lead_ns = 0.1021 | pass, done_lead_ns = 0.0789 | pass, done_lead_ns = 0.0752 |
+| vref_missing | pass, sae_in_restore_v = 0.0001829 | pass, sae_in_restore_v = 3.216e-05 | pass, sae_in_restore_v = 0.0003185 | pass, sae_in_restore_v = 0.000245 | pass, sae_in_restore_v = 0.0003672 | pass, sae_in_restore_v = 0.0004906 |
 
-### cam_cell
+### vref_missing
 
-Blocks: cam_cell, bl_driver, sl_driver, wl_driver. Deck benches/blocks/cam_cell_tb.sp.
+Blocks: trip_detector and sense_status with the sense reference at 0 V, in the whole macro. Deck benches/blocks/vref_missing_tb.sp.
 
 Commands, with CROSSING for the crossing's name:
 
 ```
-tools/spice_run benches/blocks/cam_cell_tb.sp CROSSING
+tools/spice_run benches/blocks/vref_missing_tb.sp CROSSING
 ```
 
 Checks:
 
-- d_after_write1 >= 0.9 x VDD (bench: a 1 is written)
-- d_after_write0 <= 0.1 x VDD (bench: a 0 is written)
-- ml_miss <= 0.2 (bench: one conducting stack holds ML below VREF)
-- ml_match >= 0.4 (bench: a matched ML charges past twice VREF)
-- t_flip_ns >= 0 (bench: the cell flips after its word line)
+- sae_in_restore_v <= 0.1 x VDD (bench: no sense pulse in restore)
+- done_lowest_v >= 0.9 x VDD (bench: every search marks its flags latched)
 
-| Crossing | VDD | Temp | d_after_write1 | d_after_write0 | ml_match | ml_miss | t_flip_ns | Verdict |
-|---|---|---|---|---|---|---|---|---|
-| tt | 1.8 | 27 | 1.8 | 1.951e-07 | 1.461 | 0.04731 | 0.1212 | pass |
-| ss_cold | 1.62 | -20 | 1.62 | 1.867e-07 | 1.457 | 0.05774 | 0.2053 | pass |
-| ss_cold_hv | 1.98 | -20 | 1.98 | 2.358e-08 | 1.456 | 0.04608 | 0.122 | pass |
-| ff_hot_lv | 1.62 | 85 | 1.62 | 1.471e-07 | 1.467 | 0.04967 | 0.1192 | pass |
-| ss_cold_hv_rclow | 1.98 | -20 | 1.98 | 2.358e-08 | 1.456 | 0.04608 | 0.122 | pass |
-| ff_cold_hv_rchigh | 1.98 | -20 | 1.98 | -4.223e-09 | 1.456 | 0.033 | 0.07892 | pass |
-
-### sense_latch
-
-Blocks: sense_latch. Deck benches/blocks/sense_latch_tb.sp.
-
-Commands, with CROSSING for the crossing's name:
-
-```
-tools/spice_run benches/blocks/sense_latch_tb.sp CROSSING
-```
-
-Checks:
-
-- errors <= 0 (bench: flags right and held)
-- match_input_mv >= 0 (bench: matched input keeps its sign at the decision)
-- miss_input_mv <= 0 (bench: missed input keeps its sign at the decision)
-- match_a1 >= 0.9 x VDD (bench: latch resolved)
-- hold_a1 >= 0.9 x VDD (bench: latch resolved)
-- match_b2 >= 0.9 x VDD (bench: latch resolved)
-- hold_b2 >= 0.9 x VDD (bench: latch resolved)
-- match_b1 <= 0.1 x VDD (bench: latch resolved)
-- hold_b1 <= 0.1 x VDD (bench: latch resolved)
-- match_a2 <= 0.1 x VDD (bench: latch resolved)
-- hold_a2 <= 0.1 x VDD (bench: latch resolved)
-
-| Crossing | VDD | Temp | errors | delay_ns | regen_ns | match_input_mv | miss_input_mv | kick_mv | supply_ua | Verdict |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.8 | 27 | 0 | 0.4228 | 0.1915 | 430.7 | -169.2 | -16.49 | 6.715 | pass |
-| ss_cold | 1.62 | -20 | 0 | 0.6474 | 0.3185 | 367.1 | -168 | -26.14 | 5.425 | pass |
-| ss_cold_hv | 1.98 | -20 | 0 | 0.4027 | 0.1774 | 358.2 | -164.9 | -11.05 | 7.339 | pass |
-| ff_hot_lv | 1.62 | 85 | 0 | 0.4384 | 0.2028 | 520.9 | -171.4 | -20.93 | 6.193 | pass |
-| ss_cold_hv_rclow | 1.98 | -20 | 0 | 0.3947 | 0.1779 | 506.2 | -175.3 | -21.2 | 7.2 | pass |
-| ff_cold_hv_rchigh | 1.98 | -20 | 0 | 0.3005 | 0.1358 | 360.2 | -172.2 | -4.686 | 7.429 | pass |
-
-### frontend
-
-Blocks: bias_gen, row_source, replica_source, trip_detector, with sense_status on the sense line. Deck benches/blocks/frontend_tb.sp.
-
-Commands, with CROSSING for the crossing's name:
-
-```
-tools/spice_run benches/blocks/frontend_tb.sp CROSSING
-```
-
-Checks:
-
-- ml_margin_at_trip_mv >= 80 (spec: match-line margin at least 80 mV)
-- done_before_rise_ns >= 0 (bench: status latched before the rising edge)
-- ml_reset_mv <= 20 (bench: ML reset below a tenth of VREF)
-
-| Crossing | VDD | Temp | replica_cross_ns | detector_delay_ns | trip_after_clk_ns | done_before_rise_ns | ml_margin_at_trip_mv | ml_reset_mv | row_current_ua | row_current_at_1v1_ua | vbc_wake_ns | standby_na | Verdict |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.8 | 27 | 2.934 | 0.9488 | 3.883 | 5.398 | 535 | 0.0581 | 12.85 | 12.03 | 14.08 | 241.6 | pass |
-| ss_cold | 1.62 | -20 | 3.266 | 1.113 | 4.378 | 4.517 | 536.9 | 0.06931 | 12.01 | 11.47 | 13.99 | 218 | pass |
-| ss_cold_hv | 1.98 | -20 | 2.981 | 0.9692 | 3.951 | 5.348 | 535.2 | 0.05217 | 13.34 | 12.94 | 19.14 | 223.7 | pass |
-| ff_hot_lv | 1.62 | 85 | 2.881 | 0.9177 | 3.799 | 5.46 | 531 | 0.06516 | 12.36 | 10.81 | 9.962 | 697.7 | pass |
-| ss_cold_hv_rclow | 1.98 | -20 | 2.862 | 0.9565 | 3.818 | 5.517 | 544.2 | 0.05095 | 13.17 | 12.72 | 13.83 | 226.7 | pass |
-| ff_cold_hv_rchigh | 1.98 | -20 | 2.734 | 0.7558 | 3.49 | 5.985 | 514.4 | 0.03375 | 13.92 | 12.71 | 13.65 | 201.8 | pass |
-
-### cam_ctrl
-
-Blocks: cam_ctrl through d_cosim. Deck benches/blocks/cam_ctrl_tb.sp.
-
-Commands, with CROSSING for the crossing's name:
-
-```
-tools/spice_run benches/blocks/cam_ctrl_tb.sp CROSSING
-```
-
-Checks:
-
-- failures <= 0 (bench: word lines, bit-line data, FORCED, ADDR and HIT)
-
-| Crossing | VDD | Temp | failures | wl6_rise_ns | wl5_fall_ns | bld_rise_ns | Verdict |
-|---|---|---|---|---|---|---|---|
-| tt | 1.8 | 27 | 0 | 0.258 | 0.258 | 0.258 | pass |
-| ss_cold | 1.62 | -20 | 0 | 0.258 | 0.2616 | 0.258 | pass |
-| ss_cold_hv | 1.98 | -20 | 0 | 0.258 | 0.258 | 0.258 | pass |
-| ff_hot_lv | 1.62 | 85 | 0 | 0.258 | 0.2616 | 0.258 | pass |
-| ss_cold_hv_rclow | 1.98 | -20 | 0 | 0.258 | 0.258 | 0.258 | pass |
-| ff_cold_hv_rchigh | 1.98 | -20 | 0 | 0.258 | 0.258 | 0.258 | pass |
-
-### search_mc
-
-Blocks: sl_driver, bl_driver, wl_driver, ctl_driver, sense_status, replica row, in the whole macro. Deck benches/search_mc.sp.
-
-Commands, with CROSSING for the crossing's name:
-
-```
-tools/spice_run benches/search_mc.sp CROSSING
-SIGNOFF_VDD=<supply of the crossing> python3 benches/measure.py search --cases tests/cases/search_mc_cycles.txt --dir build/run/search_mc-CROSSING
-```
-
-Checks:
-
-- delay_ns <= 6 (spec: search delay at most 6 ns)
-- margin_mv >= 80 (spec: match-line margin at least 80 mV)
-- errors <= 0 (spec: flags, FORCED, ADDR and HIT right)
-- done_lead_ns >= 0 (project row: status rises after the last flag)
-- kick_mv >= 0 (bench: latch input keeps its sign after the kick)
-
-| Crossing | VDD | Temp | delay_ns | margin_mv | kick_mv | done_lead_ns | errors | checks | Verdict |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.8 | 27 | 3.457 | 669.4 | 149.5 | 0.0988 | 0 | 22 | pass |
-| ss_cold | 1.62 | -20 | 3.895 | 636.7 | 123.1 | 0.1343 | 0 | 22 | pass |
-| ss_cold_hv | 1.98 | -20 | 3.408 | 651.5 | 147.6 | 0.0808 | 0 | 22 | pass |
-| ff_hot_lv | 1.62 | 85 | 3.469 | 690.5 | 144 | 0.1021 | 0 | 22 | pass |
-| ss_cold_hv_rclow | 1.98 | -20 | 3.422 | 692.5 | 172.4 | 0.0789 | 0 | 22 | pass |
-| ff_cold_hv_rchigh | 1.98 | -20 | 2.768 | 616.5 | 185.4 | 0.0752 | 0 | 22 | pass |
-
-### Temperature and supply of the passive pairings
-
-Bench search_mc at each temperature and supply of the pairing; the first row of each is the crossing.
-
-| Pairing | Run | VDD | Temp | delay_ns | margin_mv | kick_mv | done_lead_ns | errors | checks | Verdict |
-|---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold_hv_rclow | ss_cold_hv_rclow | 1.98 | -20 | 3.422 | 692.5 | 172.4 | 0.0789 | 0 | 22 | pass |
-| ss_cold_hv_rclow | ss/-20/1.62/0.87/low | 1.62 | -20 | 3.891 | 674 | 132.1 | 0.1304 | 0 | 22 | pass |
-| ss_cold_hv_rclow | ss/85/1.62/0.87/low | 1.62 | 85 | 4.193 | 709.5 | 99.34 | 0.1152 | 0 | 22 | pass |
-| ss_cold_hv_rclow | ss/85/1.98/0.87/low | 1.98 | 85 | 3.641 | 694.3 | 136.8 | 0.1068 | 0 | 22 | pass |
-| ff_cold_hv_rchigh | ff_cold_hv_rchigh | 1.98 | -20 | 2.768 | 616.5 | 185.4 | 0.0752 | 0 | 22 | pass |
-| ff_cold_hv_rchigh | ff/85/1.98/1.14/high | 1.98 | 85 | 3.049 | 646.7 | 154.5 | 0.0761 | 0 | 22 | pass |
-| ff_cold_hv_rchigh | ff/85/1.62/1.14/high | 1.62 | 85 | 3.509 | 656.9 | 127.6 | 0.0984 | 0 | 22 | pass |
-| ff_cold_hv_rchigh | ff/-20/1.62/1.14/high | 1.62 | -20 | 3.282 | 638.4 | 151.6 | 0.1139 | 0 | 22 | pass |
-
+| Crossing | VDD | Temp | sae_in_restore_v | done_lowest_v | Verdict |
+|---|---|---|---|---|---|
+| tt | 1.8 | 27 | 0.0001829 | 1.8 | pass |
+| ss_cold | 1.62 | -20 | 3.216e-05 | 1.62 | pass |
+| ss_cold_hv | 1.98 | -20 | 0.0003185 | 1.98 | pass |
+| ff_hot_lv | 1.62 | 85 | 0.000245 | 1.62 | pass |
+| ss_cold_hv_rclow | 1.98 | -20 | 0.0003672 | 1.98 | pass |
+| ff_cold_hv_rchigh | 1.98 | -20 | 0.0004906 | 1.98 | pass |
 
 <!-- end of the results of make crossings -->
 
