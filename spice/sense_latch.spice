@@ -32,12 +32,14 @@ XM11 ml_drain ML tail VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=
 XM12 ref_drain ref tail VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM13 ref_drain ref tail VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* regenerative pair, short for speed since the input pair's gain divides its offset
-* The reference side pulls its output up when ML is the higher input, so that output sets the flag.
+* regenerative pair, pfets short for speed since the input pair's gain divides their offset
+* The nfets are 0.36 um2, four times the first cut: at ff_hot their spread had come through to the
+* input (8.3 mV of sigma, 6.8 mV with these). The reference side pulls its output up when ML is the
+* higher input, so that output sets the flag.
 XM14 missed matched ml_drain VDD sky130_fd_pr__pfet_01v8 w=3 l=0.18 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XM15 matched missed ref_drain VDD sky130_fd_pr__pfet_01v8 w=3 l=0.18 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XM16 missed matched VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XM17 matched missed VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XM16 missed matched VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.3 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XM17 matched missed VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.3 ad=0.348 as=0.348 pd=2.98 ps=2.98
 
 * reset, minimum size
 * The pair's drains are only shorted together, not grounded. Grounding them made the decision
