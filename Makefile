@@ -39,6 +39,21 @@ sim: rtl
 signoff: rtl
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run -j 6 $$config || exit 1; done
 
+# cam_core from the kit's device generators in Magic, and its picture in doc/
+.PHONY: layout layout-png
+
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	rm -rf build/layout
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/cam_core.tcl < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	test -s build/layout/cam_core.gds
+	@grep "^cam_core:" build/layout/magic.log
+
+layout-png: layout
+	klayout -zz -r tools/layout_png.py -rd gds=build/layout/cam_core.gds -rd png=doc/cam_core_layout.png -rd width=1600
+
 check:
 	@for stage in rtl check-generated test signoff; do \
 	  start=$$(date +%s); $(MAKE) --no-print-directory $$stage || exit 1; \

@@ -1,0 +1,818 @@
+# cam_core layout, drawn from the kit's device generators
+# Run from the project root: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/cam_core.tcl
+
+drc off
+
+set root [pwd]
+set outdir $root/build/layout
+file mkdir $outdir
+
+# Every device is one finger in its own guard ring, with the gate contact at the bottom
+# and the ring strapped in metal1 on its left side. Source and drain strips leave the
+# device upward, the gate downward, so each row meets a wiring channel on either side.
+# Channels hold metal2 tracks, risers between channels are metal3, and the top level
+# joins the blocks in metal3 and metal4.
+
+# ---------- geometry ----------
+
+proc ongrid {v} { expr {round($v * 200.0) / 200.0} }
+proc um {v} { format %.3fum [ongrid $v] }
+
+proc rect {layer x0 y0 x1 y1} {
+    box [um $x0] [um $y0] [um $x1] [um $y1]
+    paint $layer
+}
+
+proc square {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc via1 {x y} {
+    square m1 $x $y 0.16
+    square m2 $x $y 0.16
+    square via1 $x $y 0.13
+}
+
+proc via2 {x y} {
+    square m2 $x $y 0.185
+    square m3 $x $y 0.185
+    square via2 $x $y 0.14
+}
+
+proc via3 {x y} {
+    square m3 $x $y 0.2
+    square m4 $x $y 0.2
+    square via3 $x $y 0.16
+}
+
+# vertical and horizontal wires of a given width
+proc vwire {layer x y0 y1 width} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {min($y0, $y1)}] [expr {$x + $h}] [expr {max($y0, $y1)}]
+}
+
+proc hwire {layer y x0 x1 width} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {min($x0, $x1)}] [expr {$y - $h}] [expr {max($x0, $x1)}] [expr {$y + $h}]
+}
+
+proc label_port {name layer x y} {
+    box [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
+    label $name c $layer
+    port make
+}
+
+# ---------- devices ----------
+
+# Outline of a generated one-finger device, relative to its origin (the ring centre).
+# These offsets follow the generator's drawing and are checked against it in place_fet.
+proc fet_outline {type w l} {
+    set xr [expr {$l / 2.0 + 0.80}]
+    if {$type eq "pfet"} {
+        set yr [expr {$w / 2.0 + 0.74}]
+        set dy 0.18
+        set gate_gap 0.435
+        set well 0.18
+    } else {
+        set yr [expr {$w / 2.0 + 0.715}]
+        set dy 0.155
+        set gate_gap 0.39
+        set well 0.18
+    }
+    return [dict create xr $xr yr $yr dy $dy gate_gap $gate_gap well $well]
+}
+
+# one generated cell for each size, reused by every instance of that size
+proc fet_cell {type w l} {
+    global fet_cells
+    set key "$type $w $l"
+    if {[info exists fet_cells($key)]} { return $fet_cells($key) }
+    set before [cellname list allcells]
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__${type}_01v8 fet_scratch w $w l $l nf 1 \
+        guard 1 topc 0 botc 1 viagl 100 full_metal 1
+    set made ""
+    foreach cell [cellname list allcells] {
+        if {[lsearch -exact $before $cell] < 0} { set made $cell }
+    }
+    select cell fet_scratch
+    delete
+    if {$made eq ""} { error "no cell generated for $key" }
+    set fet_cells($key) $made
+    return $made
+}
+
+proc place_fet {name type w l x y} {
+    set cell [fet_cell $type $w $l]
+    box [um $x] [um $y] [um $x] [um $y]
+    getcell $cell child 0 0 parent [um $x] [um $y]
+    identify $name
+
+    # the generator's well is centred on the ring
+    set o [fet_outline $type $w $l]
+    set edge [expr {[dict get $o xr] + [dict get $o well]}]
+    set bbox [box values]
+    set found [expr {([lindex $bbox 0] + [lindex $bbox 2]) / 400.0}]
+    set width [expr {([lindex $bbox 2] - [lindex $bbox 0]) / 200.0}]
+    if {abs($found - $x) > 0.006 || abs($width - 2 * $edge) > 0.006} {
+        error "$name: generated outline differs from fet_outline ($found, $width)"
+    }
+}
+
+# ---------- blocks of rows and channels ----------
+
+# A block is a stack of device rows, bottom first. Each device is {name w l left gate right}
+# with the nets of its left strip, gate and right strip. Channel i lies below row i, and
+# the last channel above the top row.
+
+set ring_gap 0.36
+set track_pitch 0.6
+set track_width 0.32
+set track_margin 0.45
+set riser_width 0.4
+set riser_pitch 0.8
+
+proc row_width {type devices} {
+    global ring_gap
+    set total 0
+    foreach dev $devices {
+        lassign $dev name w l
+        set o [fet_outline $type $w $l]
+        set total [expr {$total + 2 * [dict get $o xr] + $ring_gap}]
+    }
+    expr {$total - $ring_gap}
+}
+
+# centres along x, the row centred on x = 0
+proc row_xs {type devices} {
+    global ring_gap
+    set x [expr {-[row_width $type $devices] / 2.0}]
+    set xs {}
+    foreach dev $devices {
+        lassign $dev name w l
+        set xr [dict get [fet_outline $type $w $l] xr]
+        lappend xs [ongrid [expr {$x + $xr}]]
+        set x [expr {$x + 2 * $xr + $ring_gap}]
+    }
+    return $xs
+}
+
+# pins of a row: {net x side kind} where side is up (into the channel above) or down
+proc row_pins {type devices} {
+    set pins {}
+    foreach dev $devices x [row_xs $type $devices] {
+        lassign $dev name w l left gate right
+        set o [fet_outline $type $w $l]
+        set sd [expr {$l / 2.0 + 0.145}]
+        set bulk [expr {$type eq "pfet" ? "VDD" : "VSS"}]
+        lappend pins [list $left [ongrid [expr {$x - $sd}]] up $name.left]
+        lappend pins [list $right [ongrid [expr {$x + $sd}]] up $name.right]
+        lappend pins [list $bulk [ongrid [expr {$x - [dict get $o xr] + 0.085}]] up $name.bulk]
+        lappend pins [list $gate $x down $name.gate]
+    }
+    return $pins
+}
+
+# Tracks are filled from the top of the channel. A net whose stub comes down from the row
+# above must sit above any net whose stub comes up from below in the same column.
+proc assign_tracks {channel pins {pad 0.26} {column 0.5}} {
+    set span [dict create]
+    foreach pin $pins {
+        lassign $pin net x side
+        if {[dict exists $span $net]} {
+            lassign [dict get $span $net] lo hi
+            dict set span $net [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
+        } else {
+            dict set span $net [list $x $x]
+        }
+    }
+    set above [dict create]
+    foreach net [dict keys $span] { dict set above $net {} }
+    foreach a $pins {
+        lassign $a net_a xa side_a
+        if {$side_a ne "down"} continue
+        foreach b $pins {
+            lassign $b net_b xb side_b
+            if {$side_b ne "up" || $net_b eq $net_a} continue
+            if {abs($xa - $xb) < $column} {
+                set list [dict get $above $net_b]
+                if {[lsearch -exact $list $net_a] < 0} { dict lappend above $net_b $net_a }
+            }
+        }
+    }
+
+    set order [lsort -command [list by_left $span] [dict keys $span]]
+    set placed [dict create]
+    set track 0
+    while {[llength $order] > 0} {
+        set right_end -1e9
+        set left {}
+        foreach net $order {
+            lassign [dict get $span $net] lo hi
+            set ready 1
+            foreach upper [dict get $above $net] {
+                if {![dict exists $placed $upper] || [dict get $placed $upper] >= $track} { set ready 0 }
+            }
+            if {$ready && $lo - $pad > $right_end} {
+                dict set placed $net $track
+                set right_end [expr {$hi + $pad}]
+            } else {
+                lappend left $net
+            }
+        }
+        if {[llength $left] == [llength $order]} {
+            error "channel $channel: track order has a cycle among $left"
+        }
+        set order $left
+        incr track
+    }
+    return [list $placed $track $span]
+}
+
+proc by_left {span a b} {
+    set la [lindex [dict get $span $a] 0]
+    set lb [lindex [dict get $span $b] 0]
+    if {$la < $lb} { return -1 }
+    if {$la > $lb} { return 1 }
+    return [string compare $a $b]
+}
+
+# Build one block cell.
+#   rows: list of {type devices}, bottom first
+#   ports: list of {net edge} with edge top or bottom; the net leaves the block on a riser
+#   fixed: dict net -> x for risers placed by hand
+#   keepout: x ranges {x0 x1} where no automatic riser may go
+#   extra: list of {net channel x}, a via2 that hand-drawn metal3 meets on the net's track
+# Returns a dict of port positions {net {x y}} at the block's edges, and the row and
+# channel extents.
+proc build_block {cell rows ports fixed keepout extra} {
+    global track_pitch track_width track_margin riser_width riser_pitch
+
+    set nrows [llength $rows]
+    set nch [expr {$nrows + 1}]
+    for {set c 0} {$c < $nch} {incr c} { set chpins($c) {} }
+
+    # pins into channels
+    set r 0
+    foreach row $rows {
+        lassign $row type devices
+        foreach pin [row_pins $type $devices] {
+            lassign $pin net x side tag
+            if {$side eq "up"} {
+                lappend chpins([expr {$r + 1}]) [list $net $x up $tag]
+            } else {
+                lappend chpins($r) [list $net $x down $tag]
+            }
+        }
+        incr r
+    }
+    foreach item $extra {
+        lassign $item net c x
+        lappend chpins($c) [list $net $x via none]
+    }
+
+    # channels of each net, and the ports' edges
+    set nets [dict create]
+    for {set c 0} {$c < $nch} {incr c} {
+        foreach pin $chpins($c) {
+            set net [lindex $pin 0]
+            if {![dict exists $nets $net] || [lsearch [dict get $nets $net] $c] < 0} {
+                dict lappend nets $net $c
+            }
+        }
+    }
+    set port_edge [dict create]
+    foreach port $ports {
+        lassign $port net edge
+        dict lappend port_edge $net $edge
+        if {![dict exists $nets $net]} { error "$cell: port $net has no pin" }
+    }
+
+    # risers: one for each net in two or more channels or leaving the block
+    set risers [dict create]
+    foreach net [dict keys $nets] {
+        set chans [lsort -integer [dict get $nets $net]]
+        set lo [lindex $chans 0]
+        set hi [lindex $chans end]
+        if {[dict exists $port_edge $net]} {
+            foreach edge [dict get $port_edge $net] {
+                if {$edge eq "top"} { set hi $nch } else { set lo -1 }
+            }
+        }
+        if {$lo == $hi && ![dict exists $fixed $net]} continue
+        dict set risers $net [list $lo $hi]
+    }
+
+    # riser columns: fixed ones first, then the rest near the middle of their pins
+    set riser_x [dict create]
+    set taken {}
+    foreach net [dict keys $fixed] {
+        lassign [dict get $risers $net] lo hi
+        lappend taken [list [dict get $fixed $net] $lo $hi $net]
+        dict set riser_x $net [dict get $fixed $net]
+    }
+    set auto {}
+    foreach net [dict keys $risers] {
+        if {![dict exists $fixed $net]} { lappend auto $net }
+    }
+    foreach net [lsort $auto] {
+        lassign [dict get $risers $net] lo hi
+        set xs {}
+        for {set c 0} {$c < $nch} {incr c} {
+            foreach pin $chpins($c) { if {[lindex $pin 0] eq $net} { lappend xs [lindex $pin 1] } }
+        }
+        set want [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+        set best ""
+        for {set k 0} {$k < 400} {incr k} {
+            foreach sign {1 -1} {
+                set x [ongrid [expr {$want + $sign * $k * 0.2}]]
+                set ok 1
+                foreach zone $keepout {
+                    if {$x > [lindex $zone 0] - 0.5 && $x < [lindex $zone 1] + 0.5} { set ok 0 }
+                }
+                foreach t $taken {
+                    lassign $t tx tlo thi
+                    if {abs($tx - $x) < $riser_pitch && !($hi < $tlo || $lo > $thi)} { set ok 0 }
+                }
+                if {$ok} { set best $x; break }
+            }
+            if {$best ne ""} break
+        }
+        if {$best eq ""} { error "$cell: no riser column for $net" }
+        lappend taken [list $best $lo $hi $net]
+        dict set riser_x $net $best
+    }
+    foreach net [dict keys $risers] {
+        lassign [dict get $risers $net] lo hi
+        for {set c [expr {max($lo, 0)}]} {$c <= min($hi, $nch - 1)} {incr c} {
+            if {[lsearch [dict get $nets $net] $c] >= 0} {
+                lappend chpins($c) [list $net [dict get $riser_x $net] via riser]
+            }
+        }
+    }
+
+    # tracks
+    for {set c 0} {$c < $nch} {incr c} {
+        set result [assign_tracks "$cell/$c" $chpins($c)]
+        set chtrack($c) [lindex $result 0]
+        set chcount($c) [lindex $result 1]
+        set chspan($c) [lindex $result 2]
+    }
+
+    # heights, bottom up
+    set y 0.0
+    for {set c 0} {$c < $nch} {incr c} {
+        set n [expr {max($chcount($c), 1)}]
+        set chbot($c) $y
+        set chtop($c) [ongrid [expr {$y + 2 * $track_margin + ($n - 1) * $track_pitch}]]
+        if {$c < $nrows} {
+            lassign [lindex $rows $c] type devices
+            set tallest 0
+            foreach dev $devices {
+                lassign $dev name w l
+                set tallest [expr {max($tallest, 2 * [dict get [fet_outline $type $w $l] yr])}]
+            }
+            set rowbot($c) $chtop($c)
+            set rowtop($c) [ongrid [expr {$chtop($c) + $tallest}]]
+            set y $rowtop($c)
+        }
+    }
+
+    load $cell
+    box 0 0 0 0
+
+    # devices, top-aligned in each row, and one well over each pfet row
+    set r 0
+    foreach row $rows {
+        lassign $row type devices
+        set xs [row_xs $type $devices]
+        foreach dev $devices x $xs {
+            lassign $dev name w l
+            set o [fet_outline $type $w $l]
+            place_fet $name $type $w $l $x [ongrid [expr {$rowtop($r) - [dict get $o yr]}]]
+        }
+        if {$type eq "pfet"} {
+            set lastdev [lindex $devices end]
+            set firstdev [lindex $devices 0]
+            set x0 [expr {[lindex $xs 0] - [dict get [fet_outline pfet [lindex $firstdev 1] [lindex $firstdev 2]] xr] - 0.18}]
+            set x1 [expr {[lindex $xs end] + [dict get [fet_outline pfet [lindex $lastdev 1] [lindex $lastdev 2]] xr] + 0.18}]
+            rect nwell $x0 [expr {$rowbot($r) - 0.18}] $x1 [expr {$rowtop($r) + 0.18}]
+        }
+        incr r
+    }
+
+    # stubs and tracks
+    for {set c 0} {$c < $nch} {incr c} {
+        set track_y [dict create]
+        set vias [dict create]
+        dict for {net t} $chtrack($c) {
+            dict set track_y $net [ongrid [expr {$chtop($c) - $track_margin - $t * $track_pitch}]]
+        }
+        dict for {net t} $chtrack($c) {
+            lassign [dict get $chspan($c) $net] lo hi
+            set ty [dict get $track_y $net]
+            hwire m2 $ty [expr {$lo - 0.16}] [expr {$hi + 0.16}] $track_width
+        }
+        foreach pin $chpins($c) {
+            lassign $pin net x side tag
+            set ty [dict get $track_y $net]
+            if {$side eq "via"} {
+                via2 $x $ty
+                continue
+            }
+            set dev [lindex [split $tag .] 0]
+            set part [lindex [split $tag .] 1]
+            set y [pin_end $rows $dev $part]
+            if {$side eq "up"} {
+                set y [expr {$rowtop([expr {$c - 1}]) - [lindex $y 0]}]
+                vwire m1 $x [expr {$y - 0.1}] $ty 0.23
+            } else {
+                set y [expr {$rowtop($c) - [lindex $y 0]}]
+                vwire m1 $x [expr {$y + 0.1}] $ty 0.23
+            }
+            dict lappend vias $net $x
+        }
+
+        # Pads of one net closer than a pad's width share one long via, since two
+        # separate cuts would be too close.
+        dict for {net xs} $vias {
+            set xs [lsort -real $xs]
+            set first [lindex $xs 0]
+            set last $first
+            foreach x [concat [lrange $xs 1 end] 1e9] {
+                if {$x - $last < 0.6} {
+                    set last $x
+                    continue
+                }
+                set ty [dict get $track_y $net]
+                rect m1 [expr {$first - 0.16}] [expr {$ty - 0.16}] [expr {$last + 0.16}] [expr {$ty + 0.16}]
+                rect m2 [expr {$first - 0.16}] [expr {$ty - 0.16}] [expr {$last + 0.16}] [expr {$ty + 0.16}]
+                rect via1 [expr {$first - 0.13}] [expr {$ty - 0.13}] [expr {$last + 0.13}] [expr {$ty + 0.13}]
+                set first $x
+                set last $x
+            }
+        }
+        set ytrack($c) $track_y
+    }
+
+    # risers, and ports at the block's edges
+    set top $chtop([expr {$nch - 1}])
+    set portpos [dict create]
+    dict for {net range} $risers {
+        lassign $range lo hi
+        set x [dict get $riser_x $net]
+        set ys {}
+        for {set c 0} {$c < $nch} {incr c} {
+            if {[dict exists $ytrack($c) $net] && [lsearch [dict get $nets $net] $c] >= 0} {
+                lappend ys [dict get $ytrack($c) $net]
+            }
+        }
+        set y0 [tcl::mathfunc::min {*}$ys]
+        set y1 [tcl::mathfunc::max {*}$ys]
+        if {$lo < 0} { set y0 0.0 }
+        if {$hi >= $nch} { set y1 $top }
+        vwire m3 $x $y0 $y1 $riser_width
+        if {[dict exists $port_edge $net]} {
+            foreach edge [dict get $port_edge $net] {
+                set ey [expr {$edge eq "bottom" ? 0.0 : $top}]
+                square m3 $x $ey 0.25
+                dict set portpos $net $edge [list $x $ey]
+            }
+        }
+    }
+
+    set rowinfo {}
+    for {set r 0} {$r < $nrows} {incr r} { lappend rowinfo [list $rowbot($r) $rowtop($r)] }
+    set chinfo {}
+    for {set c 0} {$c < $nch} {incr c} { lappend chinfo [list $chbot($c) $chtop($c) $ytrack($c)] }
+    return [dict create ports $portpos rows $rowinfo channels $chinfo top $top riser_x $riser_x]
+}
+
+# distance of a pin's end below its row's ring top
+proc pin_end {rows dev part} {
+    foreach row $rows {
+        lassign $row type devices
+        set tallest 0
+        foreach d $devices {
+            lassign $d name w l left gate right
+            if {$name ne $dev} continue
+            set o [fet_outline $type $w $l]
+            set yr [dict get $o yr]
+            set dy [dict get $o dy]
+            switch $part {
+                left - right { return [list [expr {$yr - ($dy + $w / 2.0)}]] }
+                bulk { return [list 0.11] }
+                gate { return [list [expr {$yr - ($dy - $w / 2.0 - [dict get $o gate_gap])}]] }
+            }
+        }
+    }
+    error "no device $dev"
+}
+
+# ---------- sense latch ----------
+
+# reference capacitor size from the schematic, so it follows the circuit
+proc spice_size {file device} {
+    set text [read [open $file]]
+    foreach line [split $text \n] {
+        if {[lindex $line 0] eq $device} {
+            regexp {w=([0-9.]+)} $line - w
+            regexp {l=([0-9.]+)} $line - l
+            return [list $w $l]
+        }
+    }
+    error "$device not found in $file"
+}
+
+# The input pair is eight fingers of 4 um, ML side A and reference side B in ABBAABBA,
+# flanked by the regenerative pfets and the two halves of the tail. The latch is drawn
+# once and placed twice, the second time mirrored.
+proc draw_latch {} {
+    global root latch_ports latch_info mim_size
+
+    set pair {}
+    foreach side {A B B A A B B A} k {1 2 3 4 5 6 7 8} {
+        if {$side eq "A"} {
+            lappend pair [list XM10_$k 4 0.25 tail ML ml_drain]
+        } else {
+            lappend pair [list XM12_$k 4 0.25 tail ref ref_drain]
+        }
+    }
+    set input [concat \
+        [list {XM9_1 5 0.18 VDD sae_b tail} {XM14 3 0.18 ml_drain matched missed}] \
+        $pair \
+        [list {XM15 3 0.18 matched missed ref_drain} {XM9_2 5 0.18 tail sae_b VDD}]]
+
+    set logic_p {
+        {XM2 0.84 0.18 VDD ARM arm_b}
+        {XM4 0.84 0.18 arm_late arm_b VDD}
+        {XM6_1 3 0.18 VDD SAE sae_b}
+        {XM6_2 3 0.18 sae_b SAE VDD}
+        {XM21 2 0.18 VDD missed q_pull}
+        {XM22 2 0.18 q_pull q_b q}
+        {XM26 2 0.18 q_b q q_b_pull}
+        {XM25 2 0.18 q_b_pull matched VDD}
+        {XM30 2 0.18 VDD q_b MATCH}
+    }
+
+    set logic_n {
+        {XM1 0.42 0.15 VSS ARM arm_b}
+        {XM3 0.42 0.15 arm_late arm_b VSS}
+        {XM5 3 0.15 VSS SAE sae_b}
+        {XM7 0.84 0.15 VREF arm_b ref}
+        {XM8 0.42 0.15 ref arm_late ref}
+        {XM18 0.42 0.15 ml_drain sae_b ref_drain}
+        {XM19 0.42 0.15 VSS sae_b missed}
+        {XM16 0.6 0.15 missed matched VSS}
+        {XM17 0.6 0.15 VSS missed matched}
+        {XM20 0.42 0.15 matched sae_b VSS}
+        {XM23 1 0.15 VSS missed q}
+        {XM24 0.42 0.15 q q_b VSS}
+        {XM28 0.42 0.15 VSS q q_b}
+        {XM27 1 0.15 q_b matched VSS}
+        {XM29 1 0.15 VSS q_b MATCH}
+    }
+
+    set rows [list [list pfet $input] [list pfet $logic_p] [list nfet $logic_n]]
+
+    # reference capacitor left of the input row, its top plate reached from the right
+    lassign [spice_size $root/spice/sense_latch.spice XC1] mw ml
+    set mim_size [list $mw $ml]
+    set input_left [expr {-[row_width pfet $input] / 2.0}]
+    set x_ref [ongrid [expr {$input_left - 0.9}]]
+    set plate_half_x [expr {$mw / 2.0 + 0.93}]
+    # metal3 keeps 1.34 um from the capacitor's top plate (capm.11)
+    set x_mim [ongrid [expr {$x_ref - 0.2 - 1.4 - ($mw / 2.0 + 0.73)}]]
+    set x_vss [ongrid [expr {$x_mim - $mw / 2.0 + 0.5}]]
+    set fixed [dict create ref $x_ref VSS $x_vss]
+    set keepout [list [list [expr {$x_mim - $plate_half_x - 1.1}] $x_ref]]
+
+    set ports {{ML bottom} {VREF top} {SAE top} {ARM top} {MATCH top}
+               {VDD top} {VSS top} {VDD bottom} {VSS bottom}}
+    set info [build_block core_latch $rows $ports $fixed $keepout {}]
+
+    # capacitor, mirrored so that its bottom-plate strap faces away from the devices
+    lassign [lindex [dict get $info rows] 0] input_bot input_top
+    set y_mim [ongrid [expr {($input_bot + $input_top) / 2.0}]]
+    set cap [fet_mim $mw $ml]
+    box [um $x_mim] [um $y_mim] [um $x_mim] [um $y_mim]
+    getcell $cap h child 0 0 parent [um $x_mim] [um $y_mim]
+    identify XC1
+
+    # top plate to the reference riser
+    set plate_x [expr {$x_mim + 0.73}]
+    hwire m4 $y_mim $plate_x $x_ref 1.0
+    via3 $x_ref $y_mim
+
+    # bottom plate up to the VSS riser
+    set plate_top [expr {$y_mim + $ml / 2.0 + 0.2}]
+    set vss_track [dict get [lindex [lindex [dict get $info channels] 3] 2] VSS]
+    vwire m3 $x_vss [expr {$plate_top - 0.3}] $vss_track 0.4
+
+    set latch_info $info
+    set latch_ports [dict get $info ports]
+}
+
+proc fet_mim {w l} {
+    global mim_cells
+    set key "$w $l"
+    if {[info exists mim_cells($key)]} { return $mim_cells($key) }
+    set before [cellname list allcells]
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 mim_scratch w $w l $l
+    set made ""
+    foreach cell [cellname list allcells] {
+        if {[lsearch -exact $before $cell] < 0} { set made $cell }
+    }
+    select cell mim_scratch
+    delete
+    if {$made eq ""} { error "no capacitor generated for $key" }
+    set mim_cells($key) $made
+    return $made
+}
+
+# ---------- charging sources ----------
+
+# The units of rows 0 and 1 (A and B) and of the replica (R) share one row in a common
+# centroid, D A B R R B A D, with a dummy unit at each end. A unit is its enable switch,
+# mirror device and cascode side by side. The discharge devices sit in a row below.
+proc draw_sources {} {
+    global source_info
+
+    set units {}
+    set k 0
+    foreach kind {D A B R R B A D} {
+        incr k
+        switch $kind {
+            D { set out VDD }
+            A { set out ML0 }
+            B { set out ML1 }
+            R { set out RML }
+        }
+        if {$kind eq "D"} {
+            # dummy unit: every terminal on VDD, so it carries no current
+            lappend units [list U${k}_S 1 0.18 VDD VDD VDD]
+            lappend units [list U${k}_M 2 0.18 VDD VDD VDD]
+            lappend units [list U${k}_C 1.5 0.18 VDD VDD VDD]
+        } else {
+            lappend units [list U${k}_S 1 0.18 VDD CHGB_R s$k]
+            lappend units [list U${k}_M 2 0.18 s$k VBP a$k]
+            lappend units [list U${k}_C 1.5 0.18 a$k VBC $out]
+        }
+    }
+    set discharge {
+        {XMR_0 0.42 0.15 ML0 MLRST_R VSS}
+        {XMR_R1 0.42 0.15 RML MLRST_R VSS}
+        {XMR_R2 0.42 0.15 VSS MLRST_R RML}
+        {XMR_1 0.42 0.15 VSS MLRST_R ML1}
+    }
+    set rows [list [list nfet $discharge] [list pfet $units]]
+    set ports {{ML0 top} {ML1 top} {RML top} {VBP top} {VBC top} {VDD top} {VSS top}
+               {CHGB_R bottom} {MLRST_R bottom}}
+    set source_info [build_block core_sources $rows $ports {} {} {}]
+}
+
+# ---------- top-level wiring bands ----------
+
+# A band is a horizontal strip of metal4 tracks between blocks. Each pin is {net x side y}:
+# side up for a block port below the band (a metal3 stub rises to the track), down for one
+# above it, none for a via alone. Pins of one net share a track.
+set band_pitch 0.8
+set band_margin 0.6
+
+proc band_plan {name pins} {
+    global band_pitch band_margin
+    set result [assign_tracks $name $pins 0.8 1.2]
+    set count [expr {max([lindex $result 1], 1)}]
+    set height [expr {2 * $band_margin + ($count - 1) * $band_pitch}]
+    return [dict create tracks [lindex $result 0] span [lindex $result 2] height $height pins $pins]
+}
+
+# draw a planned band whose top edge is at ytop; returns the track height of each net
+proc band_draw {plan ytop} {
+    global band_pitch band_margin
+    set track_y [dict create]
+    dict for {net t} [dict get $plan tracks] {
+        set y [ongrid [expr {$ytop - $band_margin - $t * $band_pitch}]]
+        dict set track_y $net $y
+        lassign [dict get [dict get $plan span] $net] lo hi
+        hwire m4 $y [expr {$lo - 0.4}] [expr {$hi + 0.4}] 0.4
+    }
+    foreach pin [dict get $plan pins] {
+        lassign $pin net x side y
+        set ty [dict get $track_y $net]
+        if {$side ne "none"} { vwire m3 $x $y $ty 0.4 }
+        via3 $x $ty
+    }
+    return $track_y
+}
+
+proc cell_bbox {cell} {
+    load $cell
+    select top cell
+    set b [box values]
+    return [list [expr {[lindex $b 0] / 200.0}] [expr {[lindex $b 1] / 200.0}] \
+                 [expr {[lindex $b 2] / 200.0}] [expr {[lindex $b 3] / 200.0}]]
+}
+
+# ---------- assembly ----------
+
+# A failed step must fail make, and Magic alone would return 0 after an error.
+if {[catch {
+
+    load core_latch
+    draw_latch
+    load core_sources
+    draw_sources
+
+    set latch_box [cell_bbox core_latch]
+    set source_box [cell_bbox core_sources]
+    set source_ports [dict get $source_info ports]
+    set latch_top [dict get $latch_info top]
+    set source_top [dict get $source_info top]
+
+    set bias_width 20.0
+    set gap 2.0
+
+    # latch 0 left, latch 1 mirrored on the right, the bias between them
+    set x_latch0 [ongrid [expr {-($bias_width / 2.0 + $gap + [lindex $latch_box 2])}]]
+    set x_latch1 [expr {-$x_latch0}]
+
+    proc latch_port {which net edge} {
+        global latch_ports x_latch0 x_latch1
+        lassign [dict get $latch_ports $net $edge] x y
+        if {$which == 0} { return [expr {$x_latch0 + $x}] }
+        return [expr {$x_latch1 - $x}]
+    }
+
+    # band between the sources and the latches
+    set pins {}
+    foreach net {ML0 ML1 RML VBP VBC VDD VSS} {
+        lassign [dict get $source_ports $net top] x y
+        lappend pins [list $net $x up $y]
+    }
+    foreach which {0 1} {
+        lappend pins [list ML$which [latch_port $which ML bottom] down 0]
+        lappend pins [list VDD [latch_port $which VDD bottom] down 0]
+        lappend pins [list VSS [latch_port $which VSS bottom] down 0]
+    }
+    set low_band [band_plan low $pins]
+    set y_latch [ongrid [expr {$source_top + [dict get $low_band height]}]]
+
+    # band above the latches
+    set pins {}
+    foreach which {0 1} {
+        foreach {net name} [list VREF VREF SAE SAE_R ARM ARM_R MATCH MATCH$which VDD VDD VSS VSS] {
+            lappend pins [list $name [latch_port $which $net top] up [expr {$y_latch + $latch_top}]]
+        }
+    }
+    set high_band [band_plan high $pins]
+
+    load cam_core
+    box 0 0 0 0
+    getcell core_sources child 0 0 parent 0um 0um
+    identify sources
+    getcell core_latch child 0 0 parent [um $x_latch0] [um $y_latch]
+    identify latch0
+    getcell core_latch h child 0 0 parent [um $x_latch1] [um $y_latch]
+    identify latch1
+
+    # the stubs from above end at the latches' bottom edge
+    set plan $low_band
+    set fixed {}
+    foreach pin [dict get $plan pins] {
+        lassign $pin net x side y
+        if {$side eq "down"} { set y $y_latch }
+        lappend fixed [list $net $x $side $y]
+    }
+    dict set plan pins $fixed
+    set low_tracks [band_draw $plan $y_latch]
+    set high_tracks [band_draw $high_band [expr {$y_latch + $latch_top + [dict get $high_band height]}]]
+
+    # ports on metal4 tracks, the rest on their metal3 pads
+    foreach net {ML0 ML1 RML VBP VBC} {
+        lassign [dict get [dict get $low_band span] $net] lo hi
+        label_port $net m4 $lo [dict get $low_tracks $net]
+    }
+    foreach net {VREF SAE_R ARM_R MATCH0 MATCH1 VDD VSS} {
+        lassign [dict get [dict get $high_band span] $net] lo hi
+        label_port $net m4 $lo [dict get $high_tracks $net]
+    }
+    foreach net {CHGB_R MLRST_R} {
+        lassign [dict get $source_ports $net bottom] x y
+        label_port $net m3 $x $y
+    }
+
+    # ---------- output ----------
+
+    load cam_core
+    select top cell
+    gds write $outdir/cam_core.gds
+    set b [box values]
+    puts [format "cam_core: %.2f x %.2f um" [expr {([lindex $b 2] - [lindex $b 0]) / 200.0}] [expr {([lindex $b 3] - [lindex $b 1]) / 200.0}]]
+
+} err]} {
+    puts stderr "cam_core.tcl: $::errorInfo"
+    exit 1
+}
+exit 0
