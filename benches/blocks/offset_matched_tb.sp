@@ -1,8 +1,12 @@
-* Sense latch offset bench with a known offset in series with ML
+* Sense latch flip point with the match line of a matched row, driven from a high impedance
+* For the record, not a sign-off bench: benches/offset.sp holds ML with the single-miss row's stack.
+* A matched row has no conducting stack, so nothing drains the latch's kick from ML before the
+* decision; 1 Mohm into the row's ML (about 50 fF) is 50 ns, far longer than the 4.5 ns run.
+.include spice/cam_cell.spice
+.include spice/cam_row.spice
 .include spice/sense_latch.spice
 
 .param vref_level=0.2
-.param inserted=15m
 
 * supply
 VDD vdd 0 {vdd}
@@ -12,14 +16,22 @@ VREF vref_source 0 {vref_level}
 RREF vref_source vref 1k
 XCREF vref 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
-* match line held at the reference plus a step, through about one compare stack
-* The 6 kohm source lets the kick decay as it does on a missing row.
+* match line: one row of 16 cells with its wire, every bit matching the key, held at the reference
+* plus the bisection step through 1 Mohm
 VBASE ml_base 0 {vref_level}
 VSTEP ml_step ml_base 0
-RML ml_step ml 6k
-* cells and wire without the latch, 41 fF
-XCELL ml 0 sky130_fd_pr__cap_mim_m3_1 w=3.43 l=3.43
-CWIRE ml 0 {13.7f*wire}
+RML ml_step ml 1meg
+* key 0xFFFF: every SL high, every SLB low; bit lines hold the stored data, word line off
+XROW vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 ml vdd 0 cam_row
+* stored word 0xFFFF
+.ic v(xrow.xc0.d)={vdd} v(xrow.xc0.db)=0 v(xrow.xc1.d)={vdd} v(xrow.xc1.db)=0 v(xrow.xc2.d)={vdd} v(xrow.xc2.db)=0 v(xrow.xc3.d)={vdd} v(xrow.xc3.db)=0
+.ic v(xrow.xc4.d)={vdd} v(xrow.xc4.db)=0 v(xrow.xc5.d)={vdd} v(xrow.xc5.db)=0 v(xrow.xc6.d)={vdd} v(xrow.xc6.db)=0 v(xrow.xc7.d)={vdd} v(xrow.xc7.db)=0
+.ic v(xrow.xc8.d)={vdd} v(xrow.xc8.db)=0 v(xrow.xc9.d)={vdd} v(xrow.xc9.db)=0 v(xrow.xc10.d)={vdd} v(xrow.xc10.db)=0 v(xrow.xc11.d)={vdd} v(xrow.xc11.db)=0
+.ic v(xrow.xc12.d)={vdd} v(xrow.xc12.db)=0 v(xrow.xc13.d)={vdd} v(xrow.xc13.db)=0 v(xrow.xc14.d)={vdd} v(xrow.xc14.db)=0 v(xrow.xc15.d)={vdd} v(xrow.xc15.db)=0
 
 * arm, then sense
 VARM arm_source 0 pwl(0 0 0.5n 0 0.6n {vdd})
@@ -27,17 +39,15 @@ RARM arm_source arm 500
 VSAE sae_source 0 pwl(0 0 1.5n 0 1.6n {vdd})
 RSAE sae_source sae 500
 
-* known offset, moving the flip point by +inserted
-VKNOWN ml ml_pin {inserted}
-XDUT ml_pin vref sae arm match vdd 0 sense_latch
+XDUT ml vref sae arm match vdd 0 sense_latch
 CMATCH match 0 {10f*wire}
 
 .control
 * Only alter and tran step the input: a reset would draw the kit's mismatch terms again, so every
 * step would see a different latch.
 save v(vdd) v(match)
-let low = -0.06
-let high = 0.06
+let low = -0.1
+let high = 0.1
 let resolved = 0
 
 * ends of the range
@@ -73,7 +83,7 @@ end
 * bisection
 * A step counts only when MATCH reached a rail, so a failed run leaves the count short.
 let counted = 0
-repeat 13
+repeat 14
   let middle = (low + high) / 2
   alter vstep dc = middle
   tran 5p 4.5n
@@ -90,7 +100,7 @@ repeat 13
   end
 end
 
-if counted lt 13
+if counted lt 14
   echo "Error: MATCH did not reach a rail in every bisection step"
   quit 1
 end
