@@ -509,74 +509,97 @@ proc pin_end {rows dev part} {
     error "no device $dev"
 }
 
-# ---------- sense latch ----------
+# ---------- devices from the schematic ----------
 
-# reference capacitor size from the schematic, so it follows the circuit
-proc spice_size {file device} {
-    set text [read [open $file]]
+# The devices of one subcircuit as name -> {type d g s w l}, read at run time so that the
+# layout follows the circuit's sizes.
+proc spice_devices {file subckt} {
+    set inside 0
+    set devices [dict create]
+    set fh [open $file]
+    set text [read $fh]
+    close $fh
     foreach line [split $text \n] {
-        if {[lindex $line 0] eq $device} {
-            regexp {w=([0-9.]+)} $line - w
-            regexp {l=([0-9.]+)} $line - l
-            return [list $w $l]
+        set words [regexp -inline -all {\S+} $line]
+        if {[llength $words] == 0} continue
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt" && [lindex $words 1] eq $subckt} { set inside 1; continue }
+        if {$first eq ".ends"} { set inside 0; continue }
+        if {!$inside || ![string match X* [lindex $words 0]]} continue
+        set w ""
+        set l ""
+        regexp {\sw=([0-9.]+)} $line - w
+        regexp {\sl=([0-9.]+)} $line - l
+        set model [lindex $words 5]
+        if {[string match *cap_mim* [lindex $words 3]]} {
+            dict set devices [lindex $words 0] [list mim [lindex $words 1] [lindex $words 2] "" $w $l]
+        } elseif {[string match *pfet_01v8 $model]} {
+            dict set devices [lindex $words 0] [list pfet {*}[lrange $words 1 3] $w $l]
+        } elseif {[string match *nfet_01v8 $model]} {
+            dict set devices [lindex $words 0] [list nfet {*}[lrange $words 1 3] $w $l]
+        } else {
+            error "$file: $subckt holds a device of unknown kind: $line"
         }
     }
-    error "$device not found in $file"
+    if {[dict size $devices] == 0} { error "$file: no subcircuit $subckt" }
+    return $devices
 }
 
-# The input pair is eight fingers of 4 um, ML side A and reference side B in ABBAABBA,
-# flanked by the regenerative pfets and the two halves of the tail. The latch is drawn
-# once and placed twice, the second time mirrored.
+# A row entry {device fingers orientation ?finger?} becomes the fingers {name w l left gate
+# right}, each w/fingers wide, with the source on the left for orientation sd. Given a
+# finger number, the entry stands for that finger alone. Nets pass through the rename map.
+proc fingers {devices type entries {rename {}}} {
+    set result {}
+    foreach entry $entries {
+        lassign $entry name count orient only
+        if {![dict exists $devices $name]} { error "no device $name in the schematic" }
+        lassign [dict get $devices $name] kind d g s w l
+        if {$kind ne $type} { error "$name is a $kind, drawn in a $type row" }
+        foreach net {d g s} {
+            set value [set $net]
+            if {[dict exists $rename $value]} { set $net [dict get $rename $value] }
+        }
+        set fw [expr {$w / double($count)}]
+        for {set k 1} {$k <= $count} {incr k} {
+            if {$only ne "" && $k != $only} continue
+            set finger [expr {$count > 1 ? "${name}_$k" : $name}]
+            if {$orient eq "sd"} {
+                lappend result [list $finger $fw $l $s $g $d]
+            } else {
+                lappend result [list $finger $fw $l $d $g $s]
+            }
+        }
+    }
+    return $result
+}
+
+# ---------- sense latch ----------
+
+# The input pair is XM10 XM12 XM13 XM11 (ABBA), flanked by the regenerative pfets and the
+# two halves of the tail. The latch is drawn once and placed twice, the second time mirrored.
 proc draw_latch {} {
     global root latch_ports latch_info mim_size
 
-    set pair {}
-    foreach side {A B B A A B B A} k {1 2 3 4 5 6 7 8} {
-        if {$side eq "A"} {
-            lappend pair [list XM10_$k 4 0.25 tail ML ml_drain]
-        } else {
-            lappend pair [list XM12_$k 4 0.25 tail ref ref_drain]
-        }
-    }
-    set input [concat \
-        [list {XM9_1 5 0.18 VDD sae_b tail} {XM14 3 0.18 ml_drain matched missed}] \
-        $pair \
-        [list {XM15 3 0.18 matched missed ref_drain} {XM9_2 5 0.18 tail sae_b VDD}]]
+    set devices [spice_devices $root/spice/sense_latch.spice sense_latch]
 
-    set logic_p {
-        {XM2 0.84 0.18 VDD ARM arm_b}
-        {XM4 0.84 0.18 arm_late arm_b VDD}
-        {XM6_1 3 0.18 VDD SAE sae_b}
-        {XM6_2 3 0.18 sae_b SAE VDD}
-        {XM21 2 0.18 VDD missed q_pull}
-        {XM22 2 0.18 q_pull q_b q}
-        {XM26 2 0.18 q_b q q_b_pull}
-        {XM25 2 0.18 q_b_pull matched VDD}
-        {XM30 2 0.18 VDD q_b MATCH}
-    }
+    set input [fingers $devices pfet {
+        {XM9 2 sd 1} {XM14 1 sd} {XM10 1 sd} {XM12 1 sd} {XM13 1 sd} {XM11 1 sd} {XM15 1 ds} {XM9 2 ds 2}
+    }]
 
-    set logic_n {
-        {XM1 0.42 0.15 VSS ARM arm_b}
-        {XM3 0.42 0.15 arm_late arm_b VSS}
-        {XM5 3 0.15 VSS SAE sae_b}
-        {XM7 0.84 0.15 VREF arm_b ref}
-        {XM8 0.42 0.15 ref arm_late ref}
-        {XM18 0.42 0.15 ml_drain sae_b ref_drain}
-        {XM19 0.42 0.15 VSS sae_b missed}
-        {XM16 0.6 0.15 missed matched VSS}
-        {XM17 0.6 0.15 VSS missed matched}
-        {XM20 0.42 0.15 matched sae_b VSS}
-        {XM23 1 0.15 VSS missed q}
-        {XM24 0.42 0.15 q q_b VSS}
-        {XM28 0.42 0.15 VSS q q_b}
-        {XM27 1 0.15 q_b matched VSS}
-        {XM29 1 0.15 VSS q_b MATCH}
-    }
+    set logic_p [fingers $devices pfet {
+        {XM2 1 sd} {XM4 1 ds} {XM6 2 sd} {XM21 1 sd} {XM22 1 sd} {XM26 1 ds} {XM25 1 ds} {XM30 1 sd}
+    }]
+    set logic_n [fingers $devices nfet {
+        {XM1 1 sd} {XM3 1 ds} {XM5 1 sd} {XM7 1 ds} {XM8 1 sd} {XM18 1 sd}
+        {XM19 1 sd} {XM16 1 ds} {XM17 1 sd} {XM20 1 ds}
+        {XM23 1 sd} {XM24 1 ds} {XM28 1 sd} {XM27 1 ds} {XM29 1 sd}
+    }]
 
     set rows [list [list pfet $input] [list pfet $logic_p] [list nfet $logic_n]]
 
     # reference capacitor left of the input row, its top plate reached from the right
-    lassign [spice_size $root/spice/sense_latch.spice XC1] mw ml
+    lassign [dict get $devices XC1] kind top bottom - mw ml
+    if {$kind ne "mim" || $top ne "ref" || $bottom ne "VSS"} { error "XC1 is not the reference capacitor" }
     set mim_size [list $mw $ml]
     set input_left [expr {-[row_width pfet $input] / 2.0}]
     set x_ref [ongrid [expr {$input_left - 0.9}]]
@@ -637,36 +660,48 @@ proc fet_mim {w l} {
 # centroid, D A B R R B A D, with a dummy unit at each end. A unit is its enable switch,
 # mirror device and cascode side by side. The discharge devices sit in a row below.
 proc draw_sources {} {
-    global source_info
+    global root source_info
+
+    set row [spice_devices $root/spice/row_source.spice row_source]
+    set replica [spice_devices $root/spice/replica_source.spice replica_source]
+    set common {VBP VBP VBC VBC CHGB CHGB_R MLRST MLRST_R VDD VDD VSS VSS}
 
     set units {}
+    set seen [dict create]
     set k 0
     foreach kind {D A B R R B A D} {
         incr k
         switch $kind {
-            D { set out VDD }
-            A { set out ML0 }
-            B { set out ML1 }
-            R { set out RML }
+            A { set devices $row; set rename [dict create {*}$common ML ML0] }
+            B { set devices $row; set rename [dict create {*}$common ML ML1] }
+            R { set devices $replica; set rename [dict create {*}$common RML RML] }
+            D { set devices $row; set rename {} }
         }
-        if {$kind eq "D"} {
-            # dummy unit: every terminal on VDD, so it carries no current
-            lappend units [list U${k}_S 1 0.18 VDD VDD VDD]
-            lappend units [list U${k}_M 2 0.18 VDD VDD VDD]
-            lappend units [list U${k}_C 1.5 0.18 VDD VDD VDD]
-        } else {
-            lappend units [list U${k}_S 1 0.18 VDD CHGB_R s$k]
-            lappend units [list U${k}_M 2 0.18 s$k VBP a$k]
-            lappend units [list U${k}_C 1.5 0.18 a$k VBC $out]
+        # the first unit of a kind is its XM*1 devices, the second its XM*2
+        dict incr seen $kind
+        set unit [expr {$kind eq "D" ? 1 : [dict get $seen $kind]}]
+        foreach inner [list S$unit A$unit] { dict set rename $inner ${inner}_u$k }
+        set drawn [fingers $devices pfet [list [list XMS$unit 1 sd] [list XMM$unit 1 sd] [list XMC$unit 1 sd]] $rename]
+        foreach finger $drawn {
+            lassign $finger name w l left gate right
+            if {$kind eq "D"} {
+                # dummy: every terminal on VDD, so it carries no current
+                lappend units [list U${k}_$name $w $l VDD VDD VDD]
+            } else {
+                lappend units [list U${k}_$name $w $l $left $gate $right]
+            }
         }
     }
-    set discharge {
-        {XMR_0 0.42 0.15 ML0 MLRST_R VSS}
-        {XMR_R1 0.42 0.15 RML MLRST_R VSS}
-        {XMR_R2 0.42 0.15 VSS MLRST_R RML}
-        {XMR_1 0.42 0.15 VSS MLRST_R ML1}
-    }
-    set rows [list [list nfet $discharge] [list pfet $units]]
+
+    set discharge [concat \
+        [fingers $row nfet {{XMR 1 ds}} [dict create {*}$common ML ML0]] \
+        [fingers $replica nfet {{XMR1 1 ds} {XMR2 1 sd}} [dict create {*}$common]] \
+        [fingers $row nfet {{XMR 1 sd}} [dict create {*}$common ML ML1]]]
+    set names {XMR_0 XMR_R1 XMR_R2 XMR_1}
+    set renamed {}
+    foreach finger $discharge name $names { lappend renamed [lreplace $finger 0 0 $name] }
+
+    set rows [list [list nfet $renamed] [list pfet $units]]
     set ports {{ML0 top} {ML1 top} {RML top} {VBP top} {VBC top} {VDD top} {VSS top}
                {CHGB_R bottom} {MLRST_R bottom}}
     set source_info [build_block core_sources $rows $ports {} {} {}]
