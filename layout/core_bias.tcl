@@ -113,7 +113,6 @@ proc core_bias::place {name type w l x y side} {
     move to [expr {[lindex $cell 0] + $dx}] [expr {[lindex $cell 1] + $dy}]
     select clear
 
-    set device($name,type) $type
     set device($name,side) $side
     set device($name,left) [expr {[lindex $strips 0] + 17 + $dx}]
     set device($name,right) [expr {[lindex $strips 2] - 17 + $dx}]
@@ -154,7 +153,8 @@ proc core_bias::rail_y {name} {
     return [expr {[get $name side] eq "top" ? $y2 - 17 : $y1 + 17}]
 }
 
-# Height of the via on the gate contact, where the gate track runs
+# Height of the via on the gate contact, where the gate track runs. The via sits a little
+# toward the ring so that its metal1 keeps clear of the source and drain strips.
 proc core_bias::gate_y {name} {
     return [expr {[get $name gy] + 9 * [toward_gate $name]}]
 }
@@ -170,7 +170,8 @@ proc core_bias::strip {name which y} {
     via1 $x $y
 }
 
-# Strip tied to the supply rail on the gate side, around the gate contact
+# Strip tied to the supply rail on the gate side. The metal1 leaves the strip sideways inside
+# the diffusion and climbs at one spacing from the gate contact, which it must not touch.
 proc core_bias::hook {name which} {
     set x [get $name $which]
     set gx [get $name gx]
@@ -247,23 +248,60 @@ proc core_bias::between {a b} {
     return [expr {([lindex [get $a ring] 2] + [lindex [get $b ring] 0]) / 2}]
 }
 
-# Left and right ends of a row of devices, by their rings
-proc core_bias::row_span {names} {
-    set x1 {}
-    set x2 {}
-    foreach name $names {
-        lassign [get $name ring] a b c d
-        if {$x1 eq {} || $a < $x1} {set x1 $a}
-        if {$x2 eq {} || $c > $x2} {set x2 $c}
+# Named tracks: a height and the x of every via on it, drawn once all vias are known
+proc core_bias::track_at {key y} {
+    variable tracks
+    set tracks($key,y) $y
+    set tracks($key,x) {}
+    lappend tracks(keys) $key
+}
+
+proc core_bias::level {key} {
+    variable tracks
+    return $tracks($key,y)
+}
+
+proc core_bias::on {key args} {
+    variable tracks
+    lappend tracks($key,x) {*}$args
+}
+
+proc core_bias::to {name which key} {
+    strip $name $which [level $key]
+    on $key [get $name $which]
+}
+
+proc core_bias::draw_tracks {} {
+    variable tracks
+    foreach key $tracks(keys) {
+        span $tracks($key,y) $tracks($key,x)
     }
-    return [list $x1 $x2]
+}
+
+# Neighbouring strips of a series stack joined just outside the diffusion
+proc core_bias::bridge {a b} {
+    if {[get $a side] eq "top"} {
+        set y [expr {min([get $a y1], [get $b y1]) - 60}]
+    } else {
+        set y [expr {max([get $a y2], [get $b y2]) + 60}]
+    }
+    set xa [get $a right]
+    set xb [get $b left]
+    foreach {name x} [list $a $xa $b $xb] {
+        set edge [wire_edge $name]
+        rect metal1 [expr {$x - 23}] $edge [expr {$x + 23}] $y
+    }
+    rect metal1 [expr {$xa - 23}] [expr {$y - 23}] [expr {$xb + 23}] [expr {$y + 23}]
 }
 
 # Start and finish of a drawing: the caller's edit cell, box and grid come back unchanged
 proc core_bias::begin_cell {cell} {
     variable saved
     variable device
+    variable tracks
     array unset device
+    array unset tracks
+    set tracks(keys) {}
     set saved [list [snap] [units]]
     units internal
     snap internal
@@ -486,4 +524,248 @@ proc core_bias::bias_gen {} {
 # Call as draw_bias_gen, then place the cell bias_gen with getcell
 proc draw_bias_gen {} {
     core_bias::bias_gen
+}
+
+# Trip detector
+#
+# The comparator sits on top: the p row with the tail, the ABBA input pair and the gain stage
+# source, then the n row with the mirror load, the gain device and the clamps. Below them the
+# phase logic stands in columns, each a pfet over an nfet with the same gate, so that the gate
+# nets join in the middle and the drains meet through the channels above and below.
+
+proc core_bias::trip_detector {} {
+    begin_cell trip_detector
+    set pitch 92
+    set left 300
+    set column_pitch 416
+
+    # phase logic columns: pfet, width, nfet, width
+    set columns {
+        XAP 1.3 XAN 0.65   XIP 1.3 XIN 0.65   XCP1 1.3 XCN1 1.3   XRP1 3 XRN1 0.65
+        XFP1 2 XFN1 0.42   XFP2 2 XFN2 0.42   XDP 1.3 XDN 0.65    XRP2 3 XRN2 0.65
+        XEP2 2.6 XEN2 0.65 XLP4 2 XLN4 0.65   XLP5 2 XLN5 0.65    XEP1 2.6 XEN1 0.65
+        XCP2 1.3 XCN2 1.3  XCY 0.42 {} 0      XBP 1.3 XBN 0.65    XLP3 2 XLN3 0.65
+        XLP2 2 XLN2 0.65   XLP1 2 XLN1 1      XSP 2 XSN 0.42
+    }
+    set groups {
+        CLK {1 2}  ARMI {3 4 5}  DONE {6 7}  DONEB {8}  MLRST {9 10}
+        QB {11 12 13 14}  Q {15 16}  FS {17}  S {18}  Y {19}
+    }
+
+    # tracks under the logic, nearest the nfets last
+    set y 100
+    foreach nets {FS C1 {DONE SAE} {MLRST BIASEN} {CHGB QB} {ARM ARMI DONEB Q S}} {
+        foreach net $nets {track_at n_$net $y}
+        incr y $pitch
+    }
+    set n_y [expr {$y - $pitch + 70 + 260}]
+    set p_y [expr {$n_y + 495}]
+
+    set column 0
+    set center {}
+    set logic {}
+    foreach {pname pw nname nw} $columns {
+        set x [expr {$left + $column * $column_pitch + 178}]
+        lappend center $x
+        place $pname p $pw 0.18 [expr {$x - 178}] $p_y bottom
+        lappend logic $pname
+        if {$nname ne {}} {
+            place $nname n $nw 0.15 [expr {$x - 175}] $n_y top
+            lappend logic $nname
+        }
+        incr column
+    }
+    set logic_end [expr {[lindex $center end] + 178}]
+
+    # tracks over the logic, nearest the pfets first
+    set y [expr {$p_y + 600 + 70}]
+    foreach nets {{ARM ARMI R1 MLRST Q S} {CHGB QB} {DONEB SAE BIASEN} FS {E1 Y}} {
+        foreach net $nets {track_at p_$net $y}
+        incr y $pitch
+    }
+
+    # comparator rows
+    set mirror_y [expr {$y - $pitch + 240}]
+    set comparator_y [expr {$mirror_y + 200 + 70 + 4 * $pitch + 70 + 400}]
+    set pair_end [row {
+        XMT1 p 2 0.5  XMT2 p 2 0.5  XMTS p 2 0.18  DUMMY_PAIR_L p 2 0.18
+        XM1A p 2 0.18  XM2A p 2 0.18  XM2B p 2 0.18  XM1B p 2 0.18
+        DUMMY_PAIR_R p 2 0.18  XM6 p 2 0.5  XM6S p 1 0.18
+    } $left $comparator_y top]
+    row {
+        DUMMY_MIRROR_L n 1 0.3  XM3 n 1 0.3  XM4 n 1 0.3  XM5 n 1 0.3  DUMMY_MIRROR_R n 1 0.3
+    } $left $mirror_y bottom
+
+    # The clamps sit with their drains midway between the X drains of the pair, clear of them.
+    set clamp_x [expr {([get XM2A right] + [get XM2B right]) / 2 - 219}]
+    set mirror_end [row {XCD n 0.42 0.15  XCX n 0.42 0.15} $clamp_x $mirror_y bottom]
+
+    set y [expr {$mirror_y + 200 + 70}]
+    foreach nets {Y X D1 TAIL {T0 Y0}} {
+        foreach net $nets {track_at $net $y}
+        incr y $pitch
+    }
+    set y [expr {[rail_y XMT1] + 81}]
+    foreach net {RML VREF VBT Q} {
+        track_at $net $y
+        incr y $pitch
+    }
+
+    # comparator wiring
+    foreach name {XMT1 XMT2 XM6 XM3 XM4 XM5 XCD XCX} {hook $name left}
+    foreach name {DUMMY_PAIR_L DUMMY_PAIR_R DUMMY_MIRROR_L DUMMY_MIRROR_R} {dummy $name}
+    foreach name {XMT1 XMT2 XMTS XM1A XM2A XM2B XM1B XM6 XM6S XM3 XM4 XM5 XCD XCX} {gate_via $name}
+    to XMT1 right T0
+    to XMT2 right T0
+    to XMTS left T0
+    to XMTS right TAIL
+    foreach name {XM1A XM2A XM2B XM1B} {to $name left TAIL}
+    to XM1A right D1
+    to XM1B right D1
+    to XM2A right X
+    to XM2B right X
+    to XM6 right Y0
+    to XM6S left Y0
+    to XM6S right Y
+    to XM3 right D1
+    to XCD right D1
+    to XM4 right X
+    to XCX right X
+    to XM5 right Y
+    diode XM3 right
+
+    set gate [gate_y XMT1]
+    span $gate [list [get XMT1 gx] [get XMT2 gx]]
+    span $gate [list [get XM2A gx] [get XM2B gx]]
+    foreach name {XM1A XM1B} {
+        rect metal2 [expr {[get $name gx] - 30}] $gate [expr {[get $name gx] + 30}] [level RML]
+        on RML [get $name gx]
+    }
+    on RML 32
+    on VREF 32 [between XM2A XM2B]
+    on VBT 32 [between XMT1 XMT2] [get XM6 gx]
+    on Q [get XMTS gx] [get XM6S gx]
+    jumper [between XM2A XM2B] $gate [level VREF]
+    jumper [between XMT1 XMT2] $gate [level VBT]
+    jumper [get XM6 gx] $gate [level VBT]
+    jumper [get XMTS gx] $gate [level Q]
+    jumper [get XM6S gx] $gate [level Q]
+
+    set mirror_gate [gate_y XM3]
+    span $mirror_gate [list [get XM3 gx] [get XM4 gx]]
+    jumper [get XM5 gx] $mirror_gate [level X]
+    on X [get XM5 gx]
+
+    # logic devices
+    foreach name $logic {gate_via $name}
+    foreach name {XAP XIP XCP1 XRP1 XFP1 XDP XLP4 XCP2 XCY XBP XSP} {hook $name left}
+    foreach name {XEP1 XLP1 XCN2} {hook $name right}
+    foreach name {XAN XIN XRN1 XFN1 XFN2 XDN XRN2 XEN2 XLN4 XLN5 XEN1 XBN XLN3 XLN2 XLN1 XSN} {
+        hook $name left
+    }
+    bridge XFP1 XFP2
+    bridge XLP4 XLP5
+    bridge XLP3 XLP2
+    bridge XLP2 XLP1
+
+    # verticals: outputs in the gaps between columns, gate nets over a column of their group
+    set gap [expr {$column_pitch / 2}]
+    foreach {net index} {ARM 0 CHGB 2 SAE 10 BIASEN 14} {
+        set vertical($net) [expr {[lindex $center $index] + $gap}]
+    }
+    foreach {net index} {ARMI 2 DONE 5 DONEB 7 MLRST 8 QB 13 Q 14 FS 16 S 17 Y 18} {
+        set vertical($net) [lindex $center $index]
+    }
+
+    foreach {name which net} {
+        XAP right ARM  XIP right ARMI  XCP1 right CHGB  XCP2 right CHGB  XRP1 right R1  XRP2 left R1
+        XFP2 right FS  XDP right DONEB  XRP2 right MLRST  XEP2 left SAE  XEP2 right E1  XEP1 left E1
+        XLP5 right Q  XCY right Y  XBP right BIASEN  XLP3 left QB  XSP right S
+    } {
+        to $name $which p_$net
+    }
+    foreach {name which net} {
+        XAN right ARM  XIN right ARMI  XCN1 left CHGB  XCN1 right C1  XCN2 left C1
+        XRN1 right MLRST  XRN2 right MLRST  XFN1 right FS  XFN2 right FS  XDN right DONEB
+        XEN2 right SAE  XEN1 right SAE  XLN4 right Q  XLN5 right Q  XBN right BIASEN
+        XLN3 right QB  XLN2 right QB  XLN1 right QB  XSN right S
+    } {
+        to $name $which n_$net
+    }
+
+    set p_gate [gate_y XAP]
+    set n_gate [gate_y XAN]
+    foreach {net members} $groups {
+        set first [lindex $center [expr {[lindex $members 0] - 1}]]
+        set last [lindex $center [expr {[lindex $members end] - 1}]]
+        if {$net eq "CLK"} {set first 32}
+        span $p_gate [list $first $last]
+        span $n_gate [list $first $last]
+        foreach member $members {
+            set x [lindex $center [expr {$member - 1}]]
+            rect metal2 [expr {$x - 30}] $n_gate [expr {$x + 30}] $p_gate
+        }
+    }
+
+    foreach net {ARM ARMI CHGB DONEB MLRST SAE Q BIASEN QB FS S} {
+        on p_$net $vertical($net)
+        on n_$net $vertical($net)
+        jumper $vertical($net) [level n_$net] [level p_$net]
+    }
+    foreach net {ARMI DONEB MLRST QB FS S Q Y} {
+        via2 $vertical($net) $p_gate
+    }
+    on n_DONE $vertical(DONE)
+    jumper $vertical(DONE) [level n_DONE] $p_gate
+
+    # Q climbs from the logic to the clamps and the tail switches, Y comes down to the set inverter
+    jumper $vertical(Q) [level p_Q] [level Q]
+    via2 $vertical(Q) $mirror_gate
+    span $mirror_gate [list [get XCD gx] $vertical(Q)]
+    on Q $vertical(Q)
+    jumper $vertical(Y) $p_gate [level Y]
+    via2 $vertical(Y) [level p_Y]
+    on p_Y $vertical(Y)
+    on Y $vertical(Y)
+
+    # supply rails and spines
+    set right [expr {max($logic_end, $pair_end, $mirror_end) + 200}]
+    set vdd_end [expr {$right + 100}]
+    spine 0 100 0 [expr {[rail_y XM3] + 23}]
+    spine $right $vdd_end [expr {[rail_y XAP] - 23}] [expr {[rail_y XMT1] + 23}]
+    rail 0 [lindex [get XSN ring] 2] [rail_y XAN]
+    rail [lindex [get XAP ring] 0] $vdd_end [rail_y XAP]
+    rail 0 $mirror_end [rail_y XM3]
+    rail [lindex [get XMT1 ring] 0] $vdd_end [rail_y XMT1]
+    ring_ties $logic
+    ring_ties {DUMMY_MIRROR_L XM3 XM4 XM5 DUMMY_MIRROR_R XCD XCX}
+    ring_ties {XMT1 XMT2 XMTS DUMMY_PAIR_L XM1A XM2A XM2B XM1B DUMMY_PAIR_R XM6 XM6S}
+
+    # ports
+    foreach net {ARM CHGB MLRST DONE} {on n_$net 32}
+    foreach net {BIASEN SAE} {on n_$net [expr {$vdd_end - 32}]}
+    draw_tracks
+    set index 1
+    foreach {name key} {RML RML VREF VREF VBT VBT CLK {} DONE n_DONE BIASEN n_BIASEN SAE n_SAE
+                        CHGB n_CHGB MLRST n_MLRST ARM n_ARM} {
+        set y [expr {$key eq {} ? $n_gate : [level $key]}]
+        if {$name in {BIASEN SAE}} {
+            pin $name $index metal2 [expr {$vdd_end - 60}] [expr {$y - 30}] $vdd_end [expr {$y + 30}]
+        } else {
+            pin $name $index metal2 0 [expr {$y - 30}] 60 [expr {$y + 30}]
+        }
+        incr index
+    }
+    pin VDD 11 metal1 [expr {$vdd_end - 60}] [expr {[rail_y XAP] - 23}] $vdd_end [expr {[rail_y XAP] + 23}]
+    pin VSS 12 metal1 0 0 60 60
+
+    # wells under the two p rows
+    rect nwell [lindex [get XAP well] 0] [lindex [get XAP well] 1] [lindex [get XSP well] 2] [lindex [get XRP1 well] 3]
+    rect nwell [lindex [get XMT1 well] 0] [lindex [get XMT1 well] 1] [lindex [get XM6S well] 2] [lindex [get XMT1 well] 3]
+    end_cell
+}
+
+# Call as draw_trip_detector, then place the cell trip_detector with getcell
+proc draw_trip_detector {} {
+    core_bias::trip_detector
 }
