@@ -361,6 +361,9 @@ proc core_bias::bias_gen {} {
     strip XMN7 right $st
 
     # switches, hold gates, enable inverter and VBT diode
+    # The row stands high enough for its rails to clear the highest drain via of the sinks, and
+    # its p side starts 2 um along so that drains climbing past the DC track miss the self-cascode
+    # drains coming down into the same channel.
     set mixed_y [expr {$st + 250}]
     set nside [row {
         XMST n 1 0.15  XMSC n 1 0.15  XMSP n 2 0.15
