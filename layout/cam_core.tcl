@@ -610,7 +610,7 @@ proc draw_latch {} {
     set fixed [dict create ref $x_ref VSS $x_vss]
     set keepout [list [list [expr {$x_mim - $plate_half_x - 1.1}] $x_ref]]
 
-    set ports {{ML bottom} {VREF top} {SAE top} {ARM top} {MATCH top}
+    set ports {{ML bottom} {VREF bottom} {SAE top} {ARM top} {MATCH top}
                {VDD top} {VSS top} {VDD bottom} {VSS bottom}}
     set info [build_block core_latch $rows $ports $fixed $keepout {}]
 
@@ -750,11 +750,111 @@ proc cell_bbox {cell} {
                  [expr {[lindex $b 2] / 200.0}] [expr {[lindex $b 3] / 200.0}]]
 }
 
+# a labelled port of a cell: its box in the cell's um, its metal and the edge it lies on
+proc cell_port {cell name} {
+    set bbox [cell_bbox $cell]
+    box 0 0 0 0
+    findlabel $name
+    set b [box values]
+    if {[lindex $b 2] - [lindex $b 0] == 0 && [lindex $b 0] == 0 && [lindex $b 1] == 0} {
+        error "$cell has no port $name"
+    }
+    select area label
+    set layer [lindex [setlabel layer] 0]
+    set x0 [expr {[lindex $b 0] / 200.0}]
+    set y0 [expr {[lindex $b 1] / 200.0}]
+    set x1 [expr {[lindex $b 2] / 200.0}]
+    set y1 [expr {[lindex $b 3] / 200.0}]
+    lassign $bbox bx0 by0 bx1 by1
+    if {$x0 <= $bx0 + 0.01} {
+        set edge left
+    } elseif {$x1 >= $bx1 - 0.01} {
+        set edge right
+    } elseif {$y0 <= $by0 + 0.01} {
+        set edge bottom
+    } elseif {$y1 >= $by1 - 0.01} {
+        set edge top
+    } else {
+        error "$cell: port $name is not on the cell's edge"
+    }
+    select clear
+    return [list $x0 $y0 $x1 $y1 $layer $edge]
+}
+
+# Carry a port of a placed cell straight out of its edge by a distance, in its own metal,
+# and unless told otherwise up to a metal3 pad there. Returns the end's centre.
+proc escape {port ox oy distance {up 1}} {
+    lassign $port x0 y0 x1 y1 layer edge
+    set x0 [expr {$x0 + $ox}]
+    set x1 [expr {$x1 + $ox}]
+    set y0 [expr {$y0 + $oy}]
+    set y1 [expr {$y1 + $oy}]
+    set cx [ongrid [expr {($x0 + $x1) / 2.0}]]
+    set cy [ongrid [expr {($y0 + $y1) / 2.0}]]
+    switch $edge {
+        left   { set ex [expr {$x0 - $distance}]; set ey $cy; rect $layer $ex $y0 $x1 $y1 }
+        right  { set ex [expr {$x1 + $distance}]; set ey $cy; rect $layer $x0 $y0 $ex $y1 }
+        bottom { set ex $cx; set ey [expr {$y0 - $distance}]; rect $layer $x0 $ey $x1 $y1 }
+        top    { set ex $cx; set ey [expr {$y1 + $distance}]; rect $layer $x0 $y0 $x1 $ey }
+    }
+    if {!$up} { return [list $ex $ey] }
+    # Ports may sit 0.46 um apart, so the metal2 around the via stays within the wire's
+    # width and takes its extra enclosure along the wire.
+    switch $layer {
+        metal1 {
+            via1 $ex $ey
+            via2 $ex $ey
+        }
+        metal2 {
+            if {$edge eq "left" || $edge eq "right"} {
+                rect m2 [expr {$ex - 0.185}] $y0 [expr {$ex + 0.185}] $y1
+            } else {
+                rect m2 $x0 [expr {$ey - 0.185}] $x1 [expr {$ey + 0.185}]
+            }
+            square m3 $ex $ey 0.2
+            square via2 $ex $ey 0.14
+        }
+        metal3 { }
+        default { error "port on $layer" }
+    }
+    square m3 $ex $ey 0.2
+    return [list $ex $ey]
+}
+
 # ---------- assembly ----------
+
+# ports of the bias generator and the trip detector, and the core's nets they join
+set bias_nets {IBIAS IBIAS EN BIASEN VBP VBP VBC VBC VBT VBT VDD VDD VSS VSS}
+set detector_nets {RML RML VREF VREF VBT VBT CLK CLK DONE DONE BIASEN BIASEN SAE SAE
+                   CHGB CHGB MLRST MLRST ARM ARM VDD VDD VSS VSS}
+
+# nets that only reach a pin of the core
+set pin_only {CLK DONE SAE CHGB MLRST ARM}
+
+# escapes of one cell's ports: distances staggered along each edge so that the metal3 of
+# one port never lands on another's
+proc escape_ports {cell netmap ox oy} {
+    set ports {}
+    foreach {port net} $netmap { lappend ports [list $port $net [cell_port $cell $port]] }
+    set result {}
+    foreach edge {left right bottom top} {
+        set k 0
+        foreach item $ports {
+            lassign $item port net geometry
+            if {[lindex $geometry 5] ne $edge} continue
+            lappend result [list $port $net $geometry [expr {0.9 + 0.8 * $k}]]
+            incr k
+        }
+    }
+    return $result
+}
 
 # A failed step must fail make, and Magic alone would return 0 after an error.
 if {[catch {
 
+    source $root/layout/core_bias.tcl
+    draw_bias_gen
+    draw_trip_detector
     load core_latch
     draw_latch
     load core_sources
@@ -762,16 +862,37 @@ if {[catch {
 
     set latch_box [cell_bbox core_latch]
     set source_box [cell_bbox core_sources]
+    set bias_box [cell_bbox bias_gen]
+    set detector_box [cell_bbox trip_detector]
     set source_ports [dict get $source_info ports]
     set latch_top [dict get $latch_info top]
     set source_top [dict get $source_info top]
+    set bias_escapes [escape_ports bias_gen $bias_nets 0 0]
+    set detector_escapes [escape_ports trip_detector $detector_nets 0 0]
 
-    set bias_width 20.0
-    set gap 2.0
-
-    # latch 0 left, latch 1 mirrored on the right, the bias between them
-    set x_latch0 [ongrid [expr {-($bias_width / 2.0 + $gap + [lindex $latch_box 2])}]]
+    # the bias centred between the latches, its escapes in the gap on each side
+    set left_escapes 0
+    set right_escapes 0
+    foreach item $bias_escapes {
+        lassign $item port net geometry distance
+        if {[lindex $geometry 5] eq "left"} { set left_escapes [expr {max($left_escapes, $distance)}] }
+        if {[lindex $geometry 5] eq "right"} { set right_escapes [expr {max($right_escapes, $distance)}] }
+    }
+    set side_gap [expr {max($left_escapes, $right_escapes) + 1.5}]
+    lassign $bias_box bx0 by0 bx1 by1
+    set x_bias [ongrid [expr {-($bx0 + $bx1) / 2.0}]]
+    set x_latch0 [ongrid [expr {$x_bias + $bx0 - $side_gap - [lindex $latch_box 2]}]]
     set x_latch1 [expr {-$x_latch0}]
+
+    # the detector beside the sources, under latch 1
+    lassign $detector_box dx0 dy0 dx1 dy1
+    set detector_gap 0
+    foreach item $detector_escapes {
+        lassign $item port net geometry distance
+        if {[lindex $geometry 5] eq "left"} { set detector_gap [expr {max($detector_gap, $distance)}] }
+    }
+    set x_detector [ongrid [expr {[lindex $source_box 2] + $detector_gap + 1.5 - $dx0}]]
+    set y_detector [ongrid [expr {-$dy0}]]
 
     proc latch_port {which net edge} {
         global latch_ports x_latch0 x_latch1
@@ -780,61 +901,92 @@ if {[catch {
         return [expr {$x_latch1 - $x}]
     }
 
-    # band between the sources and the latches
+    load cam_core
+    box 0 0 0 0
+    getcell core_sources child 0 0 parent 0um 0um
+    identify sources
+
+    # band between the sources and the latches: its pins' x first, their heights later
+    set band_bottom [expr {max($source_top, $y_detector + $dy1 + 1.2)}]
     set pins {}
     foreach net {ML0 ML1 RML VBP VBC VDD VSS} {
         lassign [dict get $source_ports $net top] x y
         lappend pins [list $net $x up $y]
     }
-    foreach which {0 1} {
-        lappend pins [list ML$which [latch_port $which ML bottom] down 0]
-        lappend pins [list VDD [latch_port $which VDD bottom] down 0]
-        lappend pins [list VSS [latch_port $which VSS bottom] down 0]
-    }
-    set low_band [band_plan low $pins]
-    set y_latch [ongrid [expr {$source_top + [dict get $low_band height]}]]
-
-    # band above the latches
-    set pins {}
-    foreach which {0 1} {
-        foreach {net name} [list VREF VREF SAE SAE_R ARM ARM_R MATCH MATCH$which VDD VDD VSS VSS] {
-            lappend pins [list $name [latch_port $which $net top] up [expr {$y_latch + $latch_top}]]
+    getcell trip_detector child 0 0 parent [um $x_detector] [um $y_detector]
+    identify detector
+    foreach item $detector_escapes {
+        lassign $item port net geometry distance
+        if {[lsearch $pin_only $net] >= 0} {
+            set end [escape $geometry $x_detector $y_detector $distance 0]
+            label_port $net [lindex $geometry 4] {*}$end
+        } else {
+            set pad [escape $geometry $x_detector $y_detector $distance]
+            lappend pins [list $net [lindex $pad 0] up [lindex $pad 1]]
         }
     }
-    set high_band [band_plan high $pins]
+    foreach which {0 1} {
+        foreach net {ML VDD VSS VREF} {
+            set name [expr {$net eq "ML" ? "ML$which" : $net}]
+            lappend pins [list $name [latch_port $which $net bottom] down 0]
+        }
+    }
+    foreach item $bias_escapes {
+        lassign $item port net geometry distance
+        lassign $geometry x0 y0 x1 y1 layer edge
+        set x [expr {$edge eq "left" ? $x_bias + $x0 - $distance : $x_bias + $x1 + $distance}]
+        lappend pins [list $net [ongrid $x] down bias]
+    }
+    set low_band [band_plan low $pins]
+    set y_latch [ongrid [expr {$band_bottom + [dict get $low_band height]}]]
+    set y_bias [ongrid [expr {$y_latch + 1.5 - $by0}]]
 
-    load cam_core
-    box 0 0 0 0
-    getcell core_sources child 0 0 parent 0um 0um
-    identify sources
     getcell core_latch child 0 0 parent [um $x_latch0] [um $y_latch]
     identify latch0
     getcell core_latch h child 0 0 parent [um $x_latch1] [um $y_latch]
     identify latch1
+    getcell bias_gen child 0 0 parent [um $x_bias] [um $y_bias]
+    identify bias
 
-    # the stubs from above end at the latches' bottom edge
-    set plan $low_band
-    set fixed {}
-    foreach pin [dict get $plan pins] {
+    # the stubs from above start at the latches' bottom edge or at the bias escapes
+    set placed {}
+    set k 0
+    foreach pin [dict get $low_band pins] {
         lassign $pin net x side y
-        if {$side eq "down"} { set y $y_latch }
-        lappend fixed [list $net $x $side $y]
+        if {$y eq "bias"} {
+            set item [lindex $bias_escapes $k]
+            incr k
+            set y [lindex [escape [lindex $item 2] $x_bias $y_bias [lindex $item 3]] 1]
+        } elseif {$side eq "down"} {
+            set y $y_latch
+        }
+        lappend placed [list $net $x $side $y]
     }
-    dict set plan pins $fixed
-    set low_tracks [band_draw $plan $y_latch]
+    dict set low_band pins $placed
+    set low_tracks [band_draw $low_band $y_latch]
+
+    # band above the latches
+    set pins {}
+    foreach which {0 1} {
+        foreach {net name} [list SAE SAE_R ARM ARM_R MATCH MATCH$which VDD VDD VSS VSS] {
+            lappend pins [list $name [latch_port $which $net top] up [expr {$y_latch + $latch_top}]]
+        }
+    }
+    set high_band [band_plan high $pins]
     set high_tracks [band_draw $high_band [expr {$y_latch + $latch_top + [dict get $high_band height]}]]
 
     # ports on metal4 tracks, the rest on their metal3 pads
-    foreach net {ML0 ML1 RML VBP VBC} {
+    foreach net {ML0 ML1 RML VBP VBC VREF IBIAS} {
         lassign [dict get [dict get $low_band span] $net] lo hi
         label_port $net m4 $lo [dict get $low_tracks $net]
     }
-    foreach net {VREF SAE_R ARM_R MATCH0 MATCH1 VDD VSS} {
+    foreach net {SAE_R ARM_R MATCH0 MATCH1 VDD VSS} {
         lassign [dict get [dict get $high_band span] $net] lo hi
         label_port $net m4 $lo [dict get $high_tracks $net]
     }
     foreach net {CHGB_R MLRST_R} {
         lassign [dict get $source_ports $net bottom] x y
+        square m3 $x $y 0.25
         label_port $net m3 $x $y
     }
 

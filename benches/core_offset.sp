@@ -1,0 +1,165 @@
+* Sense latch offset of rows 0 and 1 in the drawn core against VREF
+.include spice/ctl_driver.spice
+
+.param vref_level=0.2
+
+* supply
+VDD vdd 0 {vdd}
+
+* sense reference through its pin resistance, on-chip decoupling and the line past rows 2 to 15
+VREF vref_source 0 {vref_level}
+RREF vref_source vref 1k
+XCREF vref 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+CWVREF vref 0 {10.9f*wire}
+
+* bias current, sunk into the core by a bench mirror with finite compliance
+VBIASSUP biassup 0 {vdd}
+IBIASREF biasref 0 10u
+XBIASDIODE biasref biasref biassup biassup sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XBIASOUT ibias biasref biassup biassup sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+CIBIAS ibias 0 0.5p
+
+* CLK held high keeps the trip latch reset and the bias on, as before a trip; DONE held high
+VCLK clk_source 0 {vdd}
+RCLK clk_source clk 500
+VDONE done_source 0 {vdd}
+RDONE done_source done 500
+
+* sources off and discharge off, so each match line settles on its bench source
+VCHGB chgb_source 0 {vdd}
+RCHGB chgb_source chgb_r 500
+CWCHGB chgb_r 0 {10.9f*wire}
+VMLRST mlrst_source 0 0
+RMLRST mlrst_source mlrst_r 500
+CWMLRST mlrst_r 0 {10.9f*wire}
+
+* replica line discharged through one stack, with two rows' cells and wire
+RRML rml 0 6k
+XRMLCELL rml 0 sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
+CRMLWIRE rml 0 {28f*wire}
+
+* bias lines past rows 2 to 15, about 0.2 pF of gates each
+CVBP vbp 0 {0.2p + 10.9f*wire}
+CVBC vbc 0 {0.2p + 10.9f*wire}
+
+* match lines held at the reference plus a step, through one conducting compare stack
+* The 6 kohm source lets the kick decay as it does on a missing row.
+VBASE ml_base 0 {vref_level}
+VSTEP0 ml_step0 ml_base 0
+RML0 ml_step0 ml0 6k
+XCELL0 ml0 0 sky130_fd_pr__cap_mim_m3_1 w=3.69 l=3.69
+CWIRE0 ml0 0 {14f*wire}
+VSTEP1 ml_step1 ml_base 0
+RML1 ml_step1 ml1 6k
+XCELL1 ml1 0 sky130_fd_pr__cap_mim_m3_1 w=3.69 l=3.69
+CWIRE1 ml1 0 {14f*wire}
+
+* arm, then sense, on the control lines that run across the rows
+VARM arm_source 0 pwl(0 0 0.5n 0 0.6n {vdd})
+RARM arm_source arm_r 500
+CWARM arm_r 0 {10.9f*wire}
+VSAE sae_source 0 pwl(0 0 1.5n 0 1.6n {vdd})
+RSAE sae_source sae_r 500
+CWSAE sae_r 0 {10.9f*wire}
+
+XDUT ibias vref clk done rml sae chgb mlrst arm sae_r chgb_r mlrst_r arm_r vbp vbc ml0 ml1 match0 match1 vdd 0 cam_core
+
+* the detector's outputs drive the control-line buffers
+XSAED sae sae_buffered vdd 0 ctl_driver
+XCHGD chgb chgb_buffered vdd 0 ctl_driver
+XRSTD mlrst mlrst_buffered vdd 0 ctl_driver
+XARMD arm arm_buffered vdd 0 ctl_driver
+CMATCH0 match0 0 {10f*wire}
+CMATCH1 match1 0 {10f*wire}
+
+.control
+* Only alter and tran step the inputs: a reset would draw the kit's mismatch terms again, so
+* every step would see a different latch. Both rows are bisected in the same runs.
+set num_threads=1
+save v(vdd) v(match0) v(match1)
+let low0 = -0.06
+let high0 = 0.06
+let low1 = -0.06
+let high1 = 0.06
+
+* ends of the range
+alter vstep0 dc = low0
+alter vstep1 dc = low1
+tran 5p 4.5n
+let flag = v(match0)[length(v(match0)) - 1] / v(vdd)[0]
+set flag0_low = "$&flag"
+let flag = v(match1)[length(v(match1)) - 1] / v(vdd)[0]
+set flag1_low = "$&flag"
+setplot const
+destroy all
+alter vstep0 dc = high0
+alter vstep1 dc = high1
+tran 5p 4.5n
+let flag = v(match0)[length(v(match0)) - 1] / v(vdd)[0]
+set flag0_high = "$&flag"
+let flag = v(match1)[length(v(match1)) - 1] / v(vdd)[0]
+set flag1_high = "$&flag"
+setplot const
+destroy all
+
+let flag0_low = $flag0_low
+let flag0_high = $flag0_high
+let flag1_low = $flag1_low
+let flag1_high = $flag1_high
+let railed = ((flag0_low lt 0.2) | (flag0_low gt 0.8)) & ((flag0_high lt 0.2) | (flag0_high gt 0.8))
+let railed = railed & ((flag1_low lt 0.2) | (flag1_low gt 0.8)) & ((flag1_high lt 0.2) | (flag1_high gt 0.8))
+if railed = 0
+  echo "Error: a MATCH output did not reach a rail at an end of the search range"
+  quit 1
+end
+if ((flag0_low gt 0.5) = (flag0_high gt 0.5)) | ((flag1_low gt 0.5) = (flag1_high gt 0.5))
+  echo "Error: both ends of the search range give the same decision"
+  quit 1
+end
+if (flag0_low gt 0.5) | (flag1_low gt 0.5)
+  echo "Error: MATCH is high with ML below the reference"
+  quit 1
+end
+
+* bisection
+* A step counts only when both outputs reached a rail, so a failed run leaves the count short.
+let counted = 0
+repeat 13
+  let middle0 = (low0 + high0) / 2
+  let middle1 = (low1 + high1) / 2
+  alter vstep0 dc = middle0
+  alter vstep1 dc = middle1
+  tran 5p 4.5n
+  let flag = v(match0)[length(v(match0)) - 1] / v(vdd)[0]
+  set flag0_middle = "$&flag"
+  let flag = v(match1)[length(v(match1)) - 1] / v(vdd)[0]
+  set flag1_middle = "$&flag"
+  setplot const
+  destroy all
+  let flag0_middle = $flag0_middle
+  let flag1_middle = $flag1_middle
+  let railed = ((flag0_middle lt 0.2) | (flag0_middle gt 0.8)) & ((flag1_middle lt 0.2) | (flag1_middle gt 0.8))
+  let counted = counted + railed
+  if flag0_middle gt 0.5
+    let high0 = middle0
+  else
+    let low0 = middle0
+  end
+  if flag1_middle gt 0.5
+    let high1 = middle1
+  else
+    let low1 = middle1
+  end
+end
+
+if counted lt 13
+  echo "Error: a MATCH output did not reach a rail in every bisection step"
+  quit 1
+end
+let offset_mv = 1000 * (low0 + high0) / 2
+let offset1_mv = 1000 * (low1 + high1) / 2
+echo "offset_mv = $&offset_mv"
+echo "offset1_mv = $&offset1_mv"
+quit 0
+.endc
+.end
