@@ -75,17 +75,20 @@ CMATCH1 match1 0 {10f*wire}
 .control
 * Only alter and tran step the inputs: a reset would draw the kit's mismatch terms again, so
 * every step would see a different latch. Both rows are bisected in the same runs.
+* Each run lasts 10.5 ns past the sense edge, since a step that lands within tens of uV of the
+* flip point takes several ns to reach a rail at ss_cold.
 set num_threads=1
 save v(vdd) v(match0) v(match1)
-let low0 = -0.06
-let high0 = 0.06
-let low1 = -0.06
-let high1 = 0.06
+* The range takes in the systematic offset that the extracted wiring adds.
+let low0 = -0.15
+let high0 = 0.15
+let low1 = -0.15
+let high1 = 0.15
 
 * ends of the range
 alter vstep0 dc = low0
 alter vstep1 dc = low1
-tran 5p 4.5n
+tran 5p 12n
 let flag = v(match0)[length(v(match0)) - 1] / v(vdd)[0]
 set flag0_low = "$&flag"
 let flag = v(match1)[length(v(match1)) - 1] / v(vdd)[0]
@@ -94,7 +97,7 @@ setplot const
 destroy all
 alter vstep0 dc = high0
 alter vstep1 dc = high1
-tran 5p 4.5n
+tran 5p 12n
 let flag = v(match0)[length(v(match0)) - 1] / v(vdd)[0]
 set flag0_high = "$&flag"
 let flag = v(match1)[length(v(match1)) - 1] / v(vdd)[0]
@@ -122,14 +125,18 @@ if (flag0_low gt 0.5) | (flag1_low gt 0.5)
 end
 
 * bisection
-* A step counts only when both outputs reached a rail, so a failed run leaves the count short.
-let counted = 0
-repeat 13
+* A step whose output stays between the rails landed within a few uV of the flip point, where
+* the latch hangs for longer than the run. That point is then the answer, but only once the
+* interval is narrower than 0.5 mV: further out the latch must decide, so a missed rail there
+* means the bench is broken.
+let settled0 = 0
+let settled1 = 0
+repeat 14
   let middle0 = (low0 + high0) / 2
   let middle1 = (low1 + high1) / 2
   alter vstep0 dc = middle0
   alter vstep1 dc = middle1
-  tran 5p 4.5n
+  tran 5p 12n
   let flag = v(match0)[length(v(match0)) - 1] / v(vdd)[0]
   set flag0_middle = "$&flag"
   let flag = v(match1)[length(v(match1)) - 1] / v(vdd)[0]
@@ -138,24 +145,42 @@ repeat 13
   destroy all
   let flag0_middle = $flag0_middle
   let flag1_middle = $flag1_middle
-  let railed = ((flag0_middle lt 0.2) | (flag0_middle gt 0.8)) & ((flag1_middle lt 0.2) | (flag1_middle gt 0.8))
-  let counted = counted + railed
-  if flag0_middle gt 0.5
-    let high0 = middle0
-  else
+  let railed0 = (flag0_middle lt 0.2) | (flag0_middle gt 0.8)
+  let railed1 = (flag1_middle lt 0.2) | (flag1_middle gt 0.8)
+  if (settled0 = 0) & (railed0 = 0)
+    if (high0 - low0) gt 0.0005
+      echo "Error: MATCH0 did not reach a rail with ML0 $&middle0 V from the reference"
+      quit 1
+    end
     let low0 = middle0
+    let high0 = middle0
+    let settled0 = 1
   end
-  if flag1_middle gt 0.5
-    let high1 = middle1
-  else
+  if (settled1 = 0) & (railed1 = 0)
+    if (high1 - low1) gt 0.0005
+      echo "Error: MATCH1 did not reach a rail with ML1 $&middle1 V from the reference"
+      quit 1
+    end
     let low1 = middle1
+    let high1 = middle1
+    let settled1 = 1
+  end
+  if settled0 = 0
+    if flag0_middle gt 0.5
+      let high0 = middle0
+    else
+      let low0 = middle0
+    end
+  end
+  if settled1 = 0
+    if flag1_middle gt 0.5
+      let high1 = middle1
+    else
+      let low1 = middle1
+    end
   end
 end
 
-if counted lt 13
-  echo "Error: a MATCH output did not reach a rail in every bisection step"
-  quit 1
-end
 let offset_mv = 1000 * (low0 + high0) / 2
 let offset1_mv = 1000 * (low1 + high1) / 2
 echo "offset_mv = $&offset_mv"

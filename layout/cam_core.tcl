@@ -175,7 +175,9 @@ proc row_pins {type devices} {
 
 # Tracks are filled from the top of the channel. A net whose stub comes down from the row
 # above must sit above any net whose stub comes up from below in the same column.
-proc assign_tracks {channel pins {pad 0.26} {column 0.5}} {
+# Nets listed in apart never lie on neighbouring tracks where their spans overlap, so a
+# quiet track or an empty one sits between two sensitive lines.
+proc assign_tracks {channel pins {pad 0.26} {column 0.5} {apart {}}} {
     set span [dict create]
     foreach pin $pins {
         lassign $pin net x side
@@ -204,6 +206,7 @@ proc assign_tracks {channel pins {pad 0.26} {column 0.5}} {
     set order [lsort -command [list by_left $span] [dict keys $span]]
     set placed [dict create]
     set track 0
+    set empty 0
     while {[llength $order] > 0} {
         set right_end -1e9
         set left {}
@@ -213,6 +216,13 @@ proc assign_tracks {channel pins {pad 0.26} {column 0.5}} {
             foreach upper [dict get $above $net] {
                 if {![dict exists $placed $upper] || [dict get $placed $upper] >= $track} { set ready 0 }
             }
+            if {$ready && [lsearch -exact $apart $net] >= 0} {
+                dict for {other t} $placed {
+                    if {$t != $track - 1 || [lsearch -exact $apart $other] < 0} continue
+                    lassign [dict get $span $other] olo ohi
+                    if {$olo - $pad < $hi + $pad && $lo - $pad < $ohi + $pad} { set ready 0 }
+                }
+            }
             if {$ready && $lo - $pad > $right_end} {
                 dict set placed $net $track
                 set right_end [expr {$hi + $pad}]
@@ -220,8 +230,12 @@ proc assign_tracks {channel pins {pad 0.26} {column 0.5}} {
                 lappend left $net
             }
         }
+        # a track left empty by the apart rule is a spacer; two in a row mean a cycle
         if {[llength $left] == [llength $order]} {
-            error "channel $channel: track order has a cycle among $left"
+            incr empty
+            if {$empty > 1} { error "channel $channel: track order has a cycle among $left" }
+        } else {
+            set empty 0
         }
         set order $left
         incr track
@@ -243,9 +257,10 @@ proc by_left {span a b} {
 #   fixed: dict net -> x for risers placed by hand
 #   keepout: x ranges {x0 x1} where no automatic riser may go
 #   extra: list of {net channel x}, a via2 that hand-drawn metal3 meets on the net's track
+#   apart: nets kept off neighbouring tracks
 # Returns a dict of port positions {net {x y}} at the block's edges, and the row and
 # channel extents.
-proc build_block {cell rows ports fixed keepout extra} {
+proc build_block {cell rows ports fixed keepout extra {apart {}}} {
     global track_pitch track_width track_margin riser_width riser_pitch
 
     set nrows [llength $rows]
@@ -353,7 +368,7 @@ proc build_block {cell rows ports fixed keepout extra} {
 
     # tracks
     for {set c 0} {$c < $nch} {incr c} {
-        set result [assign_tracks "$cell/$c" $chpins($c)]
+        set result [assign_tracks "$cell/$c" $chpins($c) 0.26 0.5 $apart]
         set chtrack($c) [lindex $result 0]
         set chcount($c) [lindex $result 1]
         set chspan($c) [lindex $result 2]
@@ -704,7 +719,8 @@ proc draw_sources {} {
     set rows [list [list nfet $renamed] [list pfet $units]]
     set ports {{ML0 top} {ML1 top} {RML top} {VBP top} {VBC top} {VDD top} {VSS top}
                {CHGB_R bottom} {MLRST_R bottom}}
-    set source_info [build_block core_sources $rows $ports {} {} {}]
+    # the three match lines run side by side across the row, so they are kept apart
+    set source_info [build_block core_sources $rows $ports {} {} {} {ML0 ML1 RML CHGB_R MLRST_R}]
 }
 
 # ---------- top-level wiring bands ----------
@@ -715,9 +731,9 @@ proc draw_sources {} {
 set band_pitch 0.8
 set band_margin 0.6
 
-proc band_plan {name pins} {
+proc band_plan {name pins {apart {}}} {
     global band_pitch band_margin
-    set result [assign_tracks $name $pins 0.8 1.2]
+    set result [assign_tracks $name $pins 0.8 1.2 $apart]
     set count [expr {max([lindex $result 1], 1)}]
     set height [expr {2 * $band_margin + ($count - 1) * $band_pitch}]
     return [dict create tracks [lindex $result 0] span [lindex $result 2] height $height pins $pins]
@@ -937,7 +953,8 @@ if {[catch {
         set x [expr {$edge eq "left" ? $x_bias + $x0 - $distance : $x_bias + $x1 + $distance}]
         lappend pins [list $net [ongrid $x] down bias]
     }
-    set low_band [band_plan low $pins]
+    # BIASEN switches at the trip, the moment the latches sense
+    set low_band [band_plan low $pins {ML0 ML1 RML VREF VBP VBC BIASEN}]
     set y_latch [ongrid [expr {$band_bottom + [dict get $low_band height]}]]
     set y_bias [ongrid [expr {$y_latch + 1.5 - $by0}]]
 

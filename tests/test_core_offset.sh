@@ -95,7 +95,8 @@ fi
 
 # fail loudly
 check_refused no_reference '/^VREF /d' "! grep -q '^VREF '"
-check_refused out_of_range "s/^\.param inserted0=0 inserted1=0\$/.param inserted0=200m inserted1=0/" "grep -qx '.param inserted0=200m inserted1=0'"
+check_refused no_sense 's/^VSAE .*/VSAE sae_source 0 0/' "grep -qx 'VSAE sae_source 0 0'"
+check_refused out_of_range "s/^\.param inserted0=0 inserted1=0\$/.param inserted0=250m inserted1=0/" "grep -qx '.param inserted0=250m inserted1=0'"
 
 if [ "$failures" -ne 0 ]; then
   echo "test_core_offset: $failures failed"
