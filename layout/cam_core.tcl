@@ -936,6 +936,8 @@ if {[catch {
         if {[lsearch $pin_only $net] >= 0} {
             set end [escape $geometry $x_detector $y_detector $distance 0]
             label_port $net [lindex $geometry 4] {*}$end
+        } elseif {$net eq "BIASEN"} {
+            set biasen_pads [list [escape $geometry $x_detector $y_detector $distance]]
         } else {
             set pad [escape $geometry $x_detector $y_detector $distance]
             lappend pins [list $net [lindex $pad 0] up [lindex $pad 1]]
@@ -947,14 +949,15 @@ if {[catch {
             lappend pins [list $name [latch_port $which $net bottom] down 0]
         }
     }
+    set k 0
     foreach item $bias_escapes {
         lassign $item port net geometry distance
         lassign $geometry x0 y0 x1 y1 layer edge
         set x [expr {$edge eq "left" ? $x_bias + $x0 - $distance : $x_bias + $x1 + $distance}]
-        lappend pins [list $net [ongrid $x] down bias]
+        if {$net ne "BIASEN"} { lappend pins [list $net [ongrid $x] down bias$k] }
+        incr k
     }
-    # BIASEN switches at the trip, the moment the latches sense
-    set low_band [band_plan low $pins {ML0 ML1 RML VREF VBP VBC BIASEN}]
+    set low_band [band_plan low $pins {ML0 ML1 RML VREF VBP VBC}]
     set y_latch [ongrid [expr {$band_bottom + [dict get $low_band height]}]]
     set y_bias [ongrid [expr {$y_latch + 1.5 - $by0}]]
 
@@ -967,12 +970,10 @@ if {[catch {
 
     # the stubs from above start at the latches' bottom edge or at the bias escapes
     set placed {}
-    set k 0
     foreach pin [dict get $low_band pins] {
         lassign $pin net x side y
-        if {$y eq "bias"} {
-            set item [lindex $bias_escapes $k]
-            incr k
+        if {[string match bias* $y]} {
+            set item [lindex $bias_escapes [string range $y 4 end]]
             set y [lindex [escape [lindex $item 2] $x_bias $y_bias [lindex $item 3]] 1]
         } elseif {$side eq "down"} {
             set y $y_latch
@@ -982,13 +983,19 @@ if {[catch {
     dict set low_band pins $placed
     set low_tracks [band_draw $low_band $y_latch]
 
-    # band above the latches
+    # Band above the latches. BIASEN falls at the trip, while the latches sense, so it goes
+    # round the latches through this band instead of running beside the match lines.
+    foreach item $bias_escapes {
+        lassign $item port net geometry distance
+        if {$net eq "BIASEN"} { lappend biasen_pads [escape $geometry $x_bias $y_bias $distance] }
+    }
     set pins {}
     foreach which {0 1} {
         foreach {net name} [list SAE SAE_R ARM ARM_R MATCH MATCH$which VDD VDD VSS VSS] {
             lappend pins [list $name [latch_port $which $net top] up [expr {$y_latch + $latch_top}]]
         }
     }
+    foreach pad $biasen_pads { lappend pins [list BIASEN {*}[lrange $pad 0 0] up [lindex $pad 1]] }
     set high_band [band_plan high $pins]
     set high_tracks [band_draw $high_band [expr {$y_latch + $latch_top + [dict get $high_band height]}]]
 
