@@ -9,8 +9,8 @@ by 2 to 4 fF.
 
 BIASEN ran from the bias generator's left edge to the trip detector's right edge on a track of the band
 between the sources and the latches, next to ML1 for about 35 um. BIASEN falls at the trip, while the
-latches sense, so that coupling would kick ML1 by about 1.8 V x 3.5 fF / 70 fF, near 90 mV, during the
-decision. The three match lines also ran on neighbouring tracks across the source row and the band.
+latches sense, so that coupling would kick ML1 during the decision, by about 90 mV if we estimate it as
+1.8 V x 3.5 fF over the 70 fF of a row's match line. The three match lines also ran on neighbouring tracks across the source row and the band.
 
 ## Fix
 

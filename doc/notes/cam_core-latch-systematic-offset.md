@@ -11,8 +11,8 @@ With the bench's first range of 60 mV either side, 8 of 30 samples at tt could n
 The latch's regenerative nodes (missed, matched) and the input pair's drains (ml_drain, ref_drain) carry 11
 to 14 fF of wire each, and the two sides of each pair see different neighbours. We ran the bench at tt
 without mismatch and removed the extracted capacitors of one group at a time. Without the coupling
-between the regenerative nodes and the drains, the offset fell from 50 mV to 9 mV, and without any wire
-capacitance it was -1.5 mV. A larger reference capacitor moved it only from 48 mV to 35 mV (4.9 um to
+between the regenerative nodes and the drains, the offset fell from 48 mV to 8 mV, and without any wire
+capacitance it was -2.6 mV. A larger reference capacitor moved it only from 48 mV to 34 mV (4.9 um to
 6.4 um a side), so the kick balance is not the main part.
 
 ## What was tried

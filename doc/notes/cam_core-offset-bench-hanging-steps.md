@@ -9,7 +9,8 @@ The flag read between 0.2 and 0.8 of VDD at the end of the 4.5 ns run, always in
 
 Once the bisection is within a few tens of uV of the flip point, the extracted latch at ss_cold needs
 several ns to leave its balance point. A step that lands there has not decided 3 ns after the sense edge.
-A longer run of 12 ns cured most samples, but 2 of 30 still hung within 10 uV of the flip point.
+A longer run of 12 ns cured most samples, but 2 of 30 still hung in the last step, within about 20 uV
+of the flip point.
 
 ## Fix
 
