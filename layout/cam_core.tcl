@@ -593,7 +593,7 @@ proc fingers {devices type entries {rename {}}} {
 # The input pair is XM10 XM12 XM13 XM11 (ABBA), flanked by the regenerative pfets and the
 # two halves of the tail. The latch is drawn once and placed twice, the second time mirrored.
 proc draw_latch {} {
-    global root latch_ports latch_info mim_size
+    global root latch_ports latch_info
 
     set devices [spice_devices $root/spice/sense_latch.spice sense_latch]
 
@@ -615,11 +615,11 @@ proc draw_latch {} {
     # reference capacitor left of the input row, its top plate reached from the right
     lassign [dict get $devices XC1] kind top bottom - mw ml
     if {$kind ne "mim" || $top ne "ref" || $bottom ne "VSS"} { error "XC1 is not the reference capacitor" }
-    set mim_size [list $mw $ml]
     set input_left [expr {-[row_width pfet $input] / 2.0}]
     set x_ref [ongrid [expr {$input_left - 0.9}]]
     set plate_half_x [expr {$mw / 2.0 + 0.93}]
-    # metal3 keeps 1.34 um from the capacitor's top plate (capm.11)
+    # metal3 keeps 1.34 um from the capacitor's top plate (capm.11); the VSS riser, which
+    # runs the latch's full height, crosses the bottom plate and ties it
     set x_mim [ongrid [expr {$x_ref - 0.2 - 1.4 - ($mw / 2.0 + 0.73)}]]
     set x_vss [ongrid [expr {$x_mim - $mw / 2.0 + 0.5}]]
     set fixed [dict create ref $x_ref VSS $x_vss]
@@ -641,11 +641,6 @@ proc draw_latch {} {
     set plate_x [expr {$x_mim + 0.73}]
     hwire m4 $y_mim $plate_x $x_ref 1.0
     via3 $x_ref $y_mim
-
-    # bottom plate up to the VSS riser
-    set plate_top [expr {$y_mim + $ml / 2.0 + 0.2}]
-    set vss_track [dict get [lindex [lindex [dict get $info channels] 3] 2] VSS]
-    vwire m3 $x_vss [expr {$plate_top - 0.3}] $vss_track 0.4
 
     set latch_info $info
     set latch_ports [dict get $info ports]
@@ -727,7 +722,7 @@ proc draw_sources {} {
 
 # A band is a horizontal strip of metal4 tracks between blocks. Each pin is {net x side y}:
 # side up for a block port below the band (a metal3 stub rises to the track), down for one
-# above it, none for a via alone. Pins of one net share a track.
+# above it. Pins of one net share a track.
 set band_pitch 0.8
 set band_margin 0.6
 
@@ -752,7 +747,7 @@ proc band_draw {plan ytop} {
     foreach pin [dict get $plan pins] {
         lassign $pin net x side y
         set ty [dict get $track_y $net]
-        if {$side ne "none"} { vwire m3 $x $y $ty 0.4 }
+        vwire m3 $x $y $ty 0.4
         via3 $x $ty
     }
     return $track_y
