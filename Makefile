@@ -25,6 +25,7 @@ check-generated: generated
 test: rtl
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 	bash tests/test_offset.sh
+	bash tests/test_core_offset.sh
 	bash tests/test_controller.sh
 
 # whole macro at typical: searches with their flags, address and hit
@@ -33,7 +34,7 @@ sim: rtl
 	SIGNOFF_VDD=1.8 $(PYTHON) benches/measure.py function --dir build/run/function-tt --table
 
 # the macro's and the core's configurations side by side, jobs from the cores and the memory
-signoff: rtl
+signoff: rtl layout
 	tools/run_signoff
 
 # block benches at the crossings of the supply and temperature ranges, outside CI; rewrites doc/crossings.md

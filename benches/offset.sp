@@ -30,6 +30,8 @@ XROW row_vdd row_vdd row_vdd row_vdd row_vdd row_vdd row_vdd row_vdd row_vdd row
 + row_vdd row_vdd row_vdd row_vdd row_vdd row_vdd row_vdd row_vdd row_vdd row_vdd row_vdd row_vdd row_vdd row_vdd row_vdd row_vdd
 + row_vss row_vss row_vss row_vss row_vss row_vss row_vss row_vss row_vss row_vss row_vss row_vss row_vss row_vss row_vss row_vss
 + row_vss ml row_vdd row_vss cam_row
+* the route into the latch, as rows 2 to 15 carry it in the macro
+CROUTE ml row_vss {11f*wire}
 * stored word 0x7FFF: bits 0 to 14 match, bit 15 holds 0, so its stack of SL15 and DB15 conducts
 .ic v(xrow.xc0.d)={vref_level+vdd} v(xrow.xc0.db)={vref_level} v(xrow.xc1.d)={vref_level+vdd} v(xrow.xc1.db)={vref_level} v(xrow.xc2.d)={vref_level+vdd} v(xrow.xc2.db)={vref_level}
 .ic v(xrow.xc3.d)={vref_level+vdd} v(xrow.xc3.db)={vref_level} v(xrow.xc4.d)={vref_level+vdd} v(xrow.xc4.db)={vref_level} v(xrow.xc5.d)={vref_level+vdd} v(xrow.xc5.db)={vref_level}

@@ -14,12 +14,12 @@ XM6 sae_b SAE VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.18 ad=0.87 as=0.87 pd=6.58
 * local reference
 * The switch settles the reference in about 0.2 ns. The dummy takes back half its channel charge,
 * and it is clocked one inverter later so that it turns on only after the switch has opened.
-* The capacitor, about 51 fF, equals the row's match line without this latch (cells, wire and
-* route), so the kick is common mode. The first cut's 41 fF left a single-miss row's flip point
-* 23 mV high.
+* The capacitor, about 62 fF, equals the row's match line without this latch, the route into the
+* core less the reference node's own wiring included, so the kick is common mode. Its size follows
+* the extraction of rows 0 and 1 (22 fF of match-line wire against 11 fF on the reference node).
 XM7 VREF arm_b ref VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XM8 ref arm_late ref VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC1 ref VSS sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
+XC1 ref VSS sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
 
 * tail, wide enough that the pair and not the tail sets the current
 XM9 tail sae_b VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58
