@@ -43,15 +43,16 @@ CVBP vbp 0 {0.2p + 10.9f*wire}
 CVBC vbc 0 {0.2p + 10.9f*wire}
 
 * match lines held at the reference plus a step, through one conducting compare stack
-* The 6 kohm source lets the kick decay as it does on a missing row.
+* The 6 kohm source lets the kick decay as it does on a missing row. The capacitor stands for the
+* 16 cells (36 fF in an AC run of a real row at tt), the wire for their 80 um of metal.
 VBASE ml_base 0 {vref_level}
 VSTEP0 ml_step0 ml_base 0
 RML0 ml_step0 ml0 6k
-XCELL0 ml0 0 sky130_fd_pr__cap_mim_m3_1 w=3.69 l=3.69
+XCELL0 ml0 0 sky130_fd_pr__cap_mim_m3_1 w=4.12 l=4.12
 CWIRE0 ml0 0 {14f*wire}
 VSTEP1 ml_step1 ml_base 0
 RML1 ml_step1 ml1 6k
-XCELL1 ml1 0 sky130_fd_pr__cap_mim_m3_1 w=3.69 l=3.69
+XCELL1 ml1 0 sky130_fd_pr__cap_mim_m3_1 w=4.12 l=4.12
 CWIRE1 ml1 0 {14f*wire}
 
 * arm, then sense, on the control lines that run across the rows
