@@ -243,14 +243,23 @@ def stopped_state(flags=0):
     """.ic cards for a macro whose clock stopped low after a search: the detector tripped, the status
     latched, and each row's latch holding its flag (flags, a mask of rows)."""
     lines = [".ic v(IBIAS)=0.75",
-             ".ic v(xdut.xcore.xdet.q)={vdd} v(xdut.xcore.xdet.qb)=0",
+             f".ic v({core_net('xdet', 'q')})={{vdd}} v({core_net('xdet', 'qb')})=0",
              ".ic v(xdut.xstat.missed)={vdd} v(xdut.xstat.matched)=0 v(xdut.xstat.q)={vdd} v(xdut.xstat.q_b)=0"]
     for j in range(WORDS):
-        latch = f"xdut.xcore.xsa{j}" if j < 2 else f"xdut.xsa{j}"
         bit = flags >> j & 1
-        lines.append(f".ic v({latch}.matched)={{{bit}*vdd}} v({latch}.missed)={{{1 - bit}*vdd}} "
-                     f"v({latch}.q)={{{bit}*vdd}} v({latch}.q_b)={{{1 - bit}*vdd}}")
+        levels = {"matched": bit, "missed": 1 - bit, "q": bit, "q_b": 1 - bit}
+        lines.append(".ic " + " ".join(f"v({latch_net(j, net)})={{{level}*vdd}}" for net, level in levels.items()))
     return lines
+
+
+def core_net(instance, net):
+    """A net inside cam_core as the extracted core names it: flat, with the instance path joined by _."""
+    return f"xdut.xcore.{instance}_{net}"
+
+
+def latch_net(row, net):
+    """A net inside the sense latch of a row; rows 0 and 1 sit in the drawn core."""
+    return core_net(f"xsa{row}", net) if row < 2 else f"xdut.xsa{row}.{net}"
 
 
 def search_rows():
@@ -358,7 +367,7 @@ def search_deck(name, title, stim):
     probes = {f"sl{i}": f"xdut.sl{i}" for i in range(BITS)}
     probes.update({f"slb{i}": f"xdut.slb{i}" for i in range(BITS)})
     probes.update({f"ml{j}": f"xdut.ml{j}" for j in range(WORDS)})
-    probes.update({f"ref{j}": (f"xdut.xcore.xsa{j}.ref" if j < 2 else f"xdut.xsa{j}.ref") for j in range(WORDS)})
+    probes.update({f"ref{j}": latch_net(j, "ref") for j in range(WORDS)})
     probes.update({"sae": "xdut.sae_r", "done": "DONE"})
     pins = [f"MATCH{j}" for j in range(WORDS)] + [f"ADDR{i}" for i in range(4)] + ["HIT", "FORCED"]
     columns = nets[:-2] + [pin.lower() for pin in pins[:WORDS]] + ["sae", "done"] + [pin.lower() for pin in pins[WORDS:]]

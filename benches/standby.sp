@@ -5,7 +5,8 @@ CAM standby bench: analog supply current with the clock stopped low
 .include benches/standby_stim.inc
 
 * the detector's inner nodes start at mid-rail, the worst place for a stage left floating
-.ic v(xdut.xcore.xdet.d1)={vdd/2} v(xdut.xcore.xdet.x)={vdd/2} v(xdut.xcore.xdet.y)={vdd/2} v(xdut.xcore.xdet.s)={vdd/2}
+* (the core is simulated extracted, so its nets are flat: xdet_d1 is xdet.d1 of the schematic)
+.ic v(xdut.xcore.xdet_d1)={vdd/2} v(xdut.xcore.xdet_x)={vdd/2} v(xdut.xcore.xdet_y)={vdd/2} v(xdut.xcore.xdet_s)={vdd/2}
 
 .control
 set wr_singlescale
