@@ -1,7 +1,7 @@
 * Charging source of the replica match line
 .subckt replica_source RML VBP VBC CHGB MLRST VDD VSS
 
-* two units, a row's source, into two rows' load
+* two units, a row's source, into two rows' load, each 1.2 times the bias diode's unit
 * The half rate comes from the load, not from half a source: a lone unit spread the trip by 8%
 * of the replica time, while two units in the rows' centroid track every row.
 XMS1 S1 CHGB VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.18 ad=0.348 as=0.348 pd=2.98 ps=2.98

@@ -49,6 +49,8 @@ XM19 missed sae_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 XM20 matched sae_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * NOR set-reset latch, set and reset inputs wide, feedback minimum
+* The set and reset devices are twice the first cut, since 10 fF of wire on q and q_b in the drawn
+* core made the latch the slowest step after the decision.
 * Each regenerative output drives the pfet next to VDD, so both see the same load.
 XM21 q_pull missed VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM22 q q_b q_pull VDD sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
