@@ -531,7 +531,7 @@ proc draw_bias_gen {} {
 
 # Trip detector
 #
-# The comparator sits on top: the p row with the tail, the ABBA input pair and the gain stage
+# The comparator sits on top: the p row with the ABBA input pair, the tail and the gain stage
 # source, then the n row with the mirror load, the gain device and the clamps. Below them the
 # phase logic stands in columns, each a pfet over an nfet with the same gate, so that the gate
 # nets join in the middle and the drains meet through the channels above and below.
@@ -546,9 +546,9 @@ proc core_bias::trip_detector {} {
     set columns {
         XAP 1.3 XAN 0.65   XIP 1.3 XIN 0.65   XCP1 1.3 XCN1 1.3   XRP1 3 XRN1 0.65
         XFP1 2 XFN1 0.42   XFP2 2 XFN2 0.42   XDP 1.3 XDN 0.65    XRP2 3 XRN2 0.65
-        XEP2 2.6 XEN2 0.65 XLP4 2 XLN4 0.65   XLP5 2 XLN5 0.65    XEP1 2.6 XEN1 0.65
+        XEP2 4 XEN2 1      XLP4 2 XLN4 0.65   XLP5 2 XLN5 0.65    XEP1 4 XEN1 1
         XCP2 1.3 XCN2 1.3  XCY 0.42 {} 0      XBP 1.3 XBN 0.65    XLP3 2 XLN3 0.65
-        XLP2 2 XLN2 0.65   XLP1 2 XLN1 1      XSP 2 XSN 0.42
+        XLP2 2 XLN2 0.65   XLP1 2 XLN1 2      XSP 2 XSN 0.42
     }
     set groups {
         CLK {1 2}  ARMI {3 4 5}  DONE {6 7}  DONEB {8}  MLRST {9 10}
@@ -588,46 +588,52 @@ proc core_bias::trip_detector {} {
     }
 
     # comparator rows
-    set mirror_y [expr {$y - $pitch + 240}]
-    set comparator_y [expr {$mirror_y + 200 + 70 + 4 * $pitch + 70 + 400}]
+    #
+    # The 4 um devices of the p row are drawn as two 2 um halves, so that the row keeps the
+    # pair's height. The mirror sits under the pair, its drains below theirs, and reaches down
+    # into the space over the left end of the logic, where no track runs above CHGB.
+    set clamp_y [expr {$y - $pitch + 240}]
+    set row_top [expr {$clamp_y + 200}]
+    set comparator_y [expr {$row_top + 70 + 4 * $pitch + 70 + 400}]
     set pair_end [row {
-        XMT1 p 2 0.5  XMT2 p 2 0.5  XMTS p 2 0.18  DUMMY_PAIR_L p 2 0.18
-        XM1A p 2 0.18  XM2A p 2 0.18  XM2B p 2 0.18  XM1B p 2 0.18
-        DUMMY_PAIR_R p 2 0.18  XM6 p 2 0.5  XM6S p 1 0.18
+        DUMMY_PAIR_L p 2 0.18  XM1A p 2 0.18  XM2A p 2 0.18  XM2B p 2 0.18  XM1B p 2 0.18
+        DUMMY_PAIR_R p 2 0.18  XMTS_A p 2 0.18  XMTS_B p 2 0.18
+        XMT1_A p 2 0.5  XMT1_B p 2 0.5  XMT2_A p 2 0.5  XMT2_B p 2 0.5
+        XM6_A p 2 0.5  XM6_B p 2 0.5  XM6S p 2 0.18
     } $left $comparator_y top]
-    row {
-        DUMMY_MIRROR_L n 1 0.3  XM3 n 1 0.3  XM4 n 1 0.3  XM5 n 1 0.3  DUMMY_MIRROR_R n 1 0.3
-    } $left $mirror_y bottom
+    set mirror_end [row {
+        DUMMY_MIRROR_L n 2 0.3  XM3 n 2 0.3  XM4 n 2 0.3  XM5 n 2 0.3  DUMMY_MIRROR_R n 2 0.3
+    } $left [expr {$row_top - 400}] bottom]
+    set clamp_end [row {XCD n 0.42 0.15  XCX n 0.42 0.15} [expr {$mirror_end + 60}] $clamp_y bottom]
 
-    # The clamps sit with their drains midway between the X drains of the pair, clear of them.
-    set clamp_x [expr {([get XM2A right] + [get XM2B right]) / 2 - 219}]
-    set mirror_end [row {XCD n 0.42 0.15  XCX n 0.42 0.15} $clamp_x $mirror_y bottom]
-
-    set y [expr {$mirror_y + 200 + 70}]
+    set y [expr {$row_top + 70}]
     foreach nets {Y X D1 TAIL {T0 Y0}} {
         foreach net $nets {track_at $net $y}
         incr y $pitch
     }
-    set y [expr {[rail_y XMT1] + 81}]
+    set y [expr {[rail_y XM1A] + 81}]
     foreach net {RML VREF VBT Q} {
         track_at $net $y
         incr y $pitch
     }
 
     # comparator wiring
-    foreach name {XMT1 XMT2 XM6 XM3 XM4 XM5 XCD XCX} {hook $name left}
+    set tail {XMT1_A XMT1_B XMT2_A XMT2_B}
+    foreach name [list {*}$tail XM6_A XM6_B XM3 XM4 XM5 XCD XCX] {hook $name left}
     foreach name {DUMMY_PAIR_L DUMMY_PAIR_R DUMMY_MIRROR_L DUMMY_MIRROR_R} {dummy $name}
-    foreach name {XMT1 XMT2 XMTS XM1A XM2A XM2B XM1B XM6 XM6S XM3 XM4 XM5 XCD XCX} {gate_via $name}
-    to XMT1 right T0
-    to XMT2 right T0
-    to XMTS left T0
-    to XMTS right TAIL
-    foreach name {XM1A XM2A XM2B XM1B} {to $name left TAIL}
+    foreach name [list {*}$tail XMTS_A XMTS_B XM1A XM2A XM2B XM1B XM6_A XM6_B XM6S XM3 XM4 XM5 XCD XCX] {
+        gate_via $name
+    }
+    foreach name $tail {to $name right T0}
+    foreach name {XMTS_A XMTS_B XM1A XM2A XM2B XM1B} {to $name left TAIL}
+    to XMTS_A right T0
+    to XMTS_B right T0
     to XM1A right D1
     to XM1B right D1
     to XM2A right X
     to XM2B right X
-    to XM6 right Y0
+    to XM6_A right Y0
+    to XM6_B right Y0
     to XM6S left Y0
     to XM6S right Y
     to XM3 right D1
@@ -637,8 +643,14 @@ proc core_bias::trip_detector {} {
     to XM5 right Y
     diode XM3 right
 
-    set gate [gate_y XMT1]
-    span $gate [list [get XMT1 gx] [get XMT2 gx]]
+    # The mirror's drains lie just beside the pair's on D1 and X, too close to stand apart.
+    foreach {upper lower net} {XM1A XM3 D1  XM2A XM4 X} {
+        rect metal1 [get $upper right] [expr {[level $net] - 32}] [get $lower right] [expr {[level $net] + 32}]
+    }
+
+    set gate [gate_y XM1A]
+    span $gate [list [get XMT1_A gx] [get XM6_B gx]]
+    span $gate [list [get XMTS_A gx] [get XMTS_B gx]]
     span $gate [list [get XM2A gx] [get XM2B gx]]
     foreach name {XM1A XM1B} {
         rect metal2 [expr {[get $name gx] - 30}] $gate [expr {[get $name gx] + 30}] [level RML]
@@ -646,12 +658,11 @@ proc core_bias::trip_detector {} {
     }
     on RML 32
     on VREF 32 [between XM2A XM2B]
-    on VBT 32 [between XMT1 XMT2] [get XM6 gx]
-    on Q [get XMTS gx] [get XM6S gx]
+    on VBT 32 [between XMT1_B XMT2_A]
+    on Q [between XMTS_A XMTS_B] [get XM6S gx]
     jumper [between XM2A XM2B] $gate [level VREF]
-    jumper [between XMT1 XMT2] $gate [level VBT]
-    jumper [get XM6 gx] $gate [level VBT]
-    jumper [get XMTS gx] $gate [level Q]
+    jumper [between XMT1_B XMT2_A] $gate [level VBT]
+    jumper [between XMTS_A XMTS_B] $gate [level Q]
     jumper [get XM6S gx] $gate [level Q]
 
     set mirror_gate [gate_y XM3]
@@ -722,9 +733,10 @@ proc core_bias::trip_detector {} {
     jumper $vertical(DONE) [level n_DONE] $p_gate
 
     # Q climbs from the logic to the clamps and the tail switches, Y comes down to the set inverter
+    set clamp_gate [gate_y XCD]
     jumper $vertical(Q) [level p_Q] [level Q]
-    via2 $vertical(Q) $mirror_gate
-    span $mirror_gate [list [get XCD gx] $vertical(Q)]
+    via2 $vertical(Q) $clamp_gate
+    span $clamp_gate [list [get XCD gx] $vertical(Q)]
     on Q $vertical(Q)
     jumper $vertical(Y) $p_gate [level Y]
     via2 $vertical(Y) [level p_Y]
@@ -732,17 +744,24 @@ proc core_bias::trip_detector {} {
     on Y $vertical(Y)
 
     # supply rails and spines
-    set right [expr {max($logic_end, $pair_end, $mirror_end) + 200}]
+    set right [expr {max($logic_end, $pair_end, $clamp_end) + 200}]
     set vdd_end [expr {$right + 100}]
     spine 0 100 0 [expr {[rail_y XM3] + 23}]
-    spine $right $vdd_end [expr {[rail_y XAP] - 23}] [expr {[rail_y XMT1] + 23}]
+    spine $right $vdd_end [expr {[rail_y XAP] - 23}] [expr {[rail_y XM1A] + 23}]
     rail 0 [lindex [get XSN ring] 2] [rail_y XAN]
     rail [lindex [get XAP ring] 0] $vdd_end [rail_y XAP]
-    rail 0 $mirror_end [rail_y XM3]
-    rail [lindex [get XMT1 ring] 0] $vdd_end [rail_y XMT1]
+    rail [lindex [get DUMMY_PAIR_L ring] 0] $vdd_end [rail_y XM1A]
+
+    # the clamps' rail steps up from the mirror's in the gap between them
+    set step [expr {$mirror_end + 30}]
+    rail 0 [expr {$step + 20}] [rail_y XM3]
+    spine [expr {$step - 20}] [expr {$step + 20}] [expr {[rail_y XM3] - 23}] [expr {[rail_y XCD] + 23}]
+    rail [expr {$step - 20}] $clamp_end [rail_y XCD]
+
     ring_ties $logic
     ring_ties {DUMMY_MIRROR_L XM3 XM4 XM5 DUMMY_MIRROR_R XCD XCX}
-    ring_ties {XMT1 XMT2 XMTS DUMMY_PAIR_L XM1A XM2A XM2B XM1B DUMMY_PAIR_R XM6 XM6S}
+    ring_ties {DUMMY_PAIR_L XM1A XM2A XM2B XM1B DUMMY_PAIR_R XMTS_A XMTS_B
+               XMT1_A XMT1_B XMT2_A XMT2_B XM6_A XM6_B XM6S}
 
     # ports
     foreach net {ARM CHGB MLRST DONE} {on n_$net 32}
@@ -764,7 +783,7 @@ proc core_bias::trip_detector {} {
 
     # wells under the two p rows
     rect nwell [lindex [get XAP well] 0] [lindex [get XAP well] 1] [lindex [get XSP well] 2] [lindex [get XRP1 well] 3]
-    rect nwell [lindex [get XMT1 well] 0] [lindex [get XMT1 well] 1] [lindex [get XM6S well] 2] [lindex [get XMT1 well] 3]
+    rect nwell [lindex [get DUMMY_PAIR_L well] 0] [lindex [get XM1A well] 1] [lindex [get XM6S well] 2] [lindex [get XM1A well] 3]
     end_cell
 }
 
