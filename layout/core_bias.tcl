@@ -607,7 +607,7 @@ proc core_bias::trip_detector {} {
     set clamp_end [row {XCD n 0.42 0.15  XCX n 0.42 0.15} [expr {$mirror_end + 60}] $clamp_y bottom]
 
     set y [expr {$row_top + 70}]
-    foreach nets {Y X D1 TAIL {T0 Y0}} {
+    foreach nets {Y X D1 {T0 Y0} TAIL} {
         foreach net $nets {track_at $net $y}
         incr y $pitch
     }
@@ -662,8 +662,14 @@ proc core_bias::trip_detector {} {
     on Q [between XMTS_A XMTS_B] [get XM6S gx]
     jumper [between XM2A XM2B] $gate [level VREF]
     jumper [between XMT1_B XMT2_A] $gate [level VBT]
-    jumper [between XMTS_A XMTS_B] $gate [level Q]
     jumper [get XM6S gx] $gate [level Q]
+
+    # Q comes down from the tail switches to the clamps
+    set switch [between XMTS_A XMTS_B]
+    set clamp_gate [gate_y XCD]
+    jumper $switch $clamp_gate [level Q]
+    via2 $switch $gate
+    span $clamp_gate [list [get XCD gx] $switch]
 
     set mirror_gate [gate_y XM3]
     span $mirror_gate [list [get XM3 gx] [get XM4 gx]]
@@ -732,11 +738,8 @@ proc core_bias::trip_detector {} {
     on n_DONE $vertical(DONE)
     jumper $vertical(DONE) [level n_DONE] $p_gate
 
-    # Q climbs from the logic to the clamps and the tail switches, Y comes down to the set inverter
-    set clamp_gate [gate_y XCD]
+    # Q climbs from the logic to the tail switches, Y comes down to the set inverter
     jumper $vertical(Q) [level p_Q] [level Q]
-    via2 $vertical(Q) $clamp_gate
-    span $clamp_gate [list [get XCD gx] $vertical(Q)]
     on Q $vertical(Q)
     jumper $vertical(Y) $p_gate [level Y]
     via2 $vertical(Y) [level p_Y]
