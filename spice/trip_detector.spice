@@ -1,12 +1,12 @@
 * Replica trip detector and phase logic
 .subckt trip_detector RML VREF VBT CLK DONE BIASEN SAE CHGB MLRST ARM VDD VSS
 
-* tail, 4 x the VBT diode, off while tripped
+* tail, 4 x the VBT diode, on only while the sources charge (CHGB low)
 * The drawn detector carries 6 to 8 fF of wire on each high-impedance node, which at twice the VBT
 * current made the trip 0.2 ns slower than on the schematic at ss_cold.
 XMT1 T0 VBT VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMT2 T0 VBT VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMTS TAIL Q T0 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMTS TAIL CHGB T0 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * input pair, two fingers a side for a common centroid
 * Short channels keep the source node low enough for the tail at ss_cold. A larger pair and mirror
@@ -25,12 +25,15 @@ XM4 X D1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.
 * M5 matches M4 and its load carries half the tail, so Y sits mid-rail at zero input.
 XM5 Y X VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM6 Y0 VBT VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM6S Y Q Y0 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM6S Y CHGB Y0 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* clamps to not tripped while the bias is off
-XCD D1 Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCX X Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCY Y QB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* clamps to not tripped while the comparator is off
+* Gating the comparator with CHGB rather than the trip latch keeps it off through restore, which
+* saves about 0.5 pJ a search. It wakes from its clamps as the race starts, nearly 3 ns before the
+* replica can reach VREF.
+XCD D1 CHGB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCX X CHGB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCY Y CHG VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * set pulse
 * A strong pull-up puts the threshold high, so S rises early in the fall of Y.
@@ -84,6 +87,10 @@ XEP1 E1 QB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps
 XEP2 SAE MLRST E1 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XEN1 SAE QB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XEN2 SAE MLRST VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* search phase, the inverse of CHGB, for the clamp of Y
+XGP CHG CHGB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XGN CHG CHGB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * output inverters
 XAP ARM CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.18 ad=0.377 as=0.377 pd=3.18 ps=3.18
