@@ -8,11 +8,11 @@ on the SKY130 kit's nfet_01v8 and pfet_01v8.
 The macro senses its match lines by current race instead of precharge. Match lines start discharged,
 search lines carry the key directly, and every row charges its match line from an equal cascode current
 source. A missing row stays near ground through its conducting compare stack, while a matching row
-charges. A replica row that always matches charges at half the row rate and trips a detector when it
-crosses the sense reference VREF (0.2 V); at that instant a matching row sits near twice VREF. The trip
-fires a PMOS-input StrongARM latch in every row, which compares its match line with its own sampled copy
-of VREF, and it also stops every source and the bias. No match line swings rail to rail, and only the
-search lines whose key bit changes cost energy.
+charges. A replica line that always matches, charged by a row's source into two rows' load, rises at
+half the row rate and trips a detector when it crosses the sense reference VREF (0.2 V); at that instant
+a matching row sits near twice VREF. The trip fires a PMOS-input StrongARM latch in every row, which
+compares its match line with its own sampled copy of VREF, and it also stops every source. No match line
+swings rail to rail, and only the search lines whose key bit changes cost energy.
 
 ## Block diagram
 
@@ -20,19 +20,24 @@ search lines whose key bit changes cost energy.
  KEY[15:0] ──> sl_driver x16 ── SL/SLB ──┐     WDATA ─> cam_ctrl register ─> bl_driver x16 ── BL/BLB ─┐
                                          v                                                            v
  cam_ctrl ── WL ──> wl_driver x16 ────> cam_array: 16 x cam_row (16 x cam_cell, ML wire) ──── ML[15:0]
-                                         replica_row (always matches, own SL pair) ────────── RML
- IBIAS ─> bias_gen ── VBP, VBC ──> row_source x16, replica_source (half current) ──> ML, RML
- CLK, FORCE ─> trip_detector (RML vs VREF, TRIP latch, phase gates) ── MLRST, ARM, CHGB, SAE
+                                         replica_row x2 (always match, own SL pairs) ──────── RML
+ IBIAS ─> bias_gen ── VBP, VBC ──> row_source x16, replica_source (a row's source) ──> ML, RML
+ CLK, DONE ─> trip_detector (RML vs VREF, trip latch, phase gates, forced sense) ── MLRST, ARM, CHGB, SAE
                  └─> ctl_driver x4 across the rows        BIASEN ─> bias_gen
  VREF ─> sense_latch x16 (ML vs sampled VREF, StrongARM, NOR SR latch) ──> MATCH[15:0]
- MATCH ─> cam_ctrl priority encoder ──> ADDR[3:0], HIT (registered)
- cam_core (the unit to be drawn): bias_gen, trip_detector, row_source and sense_latch of rows 0 and 1
+ SAE_R ─> sense_status (dummy latch at the far end) ──> DONE, flags latched
+ MATCH, DONE ─> cam_ctrl priority encoder and status ──> ADDR[3:0], HIT, FORCED (registered)
+ cam_core (drawn): bias_gen, trip_detector, replica_source, row_source and sense_latch of rows 0 and 1
 ```
 
 The phase edges come straight from the CLK pin: the trip detector's own gates derive the match-line
-reset, ARM and the source enable, so no controller delay sits in the race. The controller
-(rtl/cam_ctrl.sv) writes the word lines through clock gates, registers the write data, raises FORCE when
-the replica has not tripped by the rising edge, and registers ADDR and HIT.
+reset, ARM and the source enable, so no controller delay sits in the race. If the flags are not latched
+by the rising edge, the detector fires the sense itself at that edge, and the match-line reset waits for
+DONE, so a short low phase, a missing VREF or a bias that has not woken yet never corrupts the next
+search. DONE comes from a dummy latch at the far end of the sense line, holds through the high phase and
+clears when the next search starts. The controller (rtl/cam_ctrl.sv) writes the word lines through clock
+gates, registers the write data, registers ADDR and HIT, and registers NOT DONE as FORCED, which marks the
+ADDR and HIT of that edge as invalid.
 
 ## Results
 
@@ -69,41 +74,48 @@ Rows without a figure, and parts not built yet, are listed with their reasons in
 
 | Pin | Direction | Description |
 |---|---|---|
-| CLK | in | High phase restores and writes, low phase searches; a stopped clock is held low |
+| CLK | in | High phase restores and writes, low phase searches; a stopped clock is held low (held high, the bias and detector draw about 90 uA) |
 | WE, WADDR[3:0], WDATA[15:0] | in | Sampled at the rising edge; the addressed word is written in that high phase |
 | KEY[15:0] | in | Into the search-line drivers; changes at the falling edge |
-| IBIAS | in | 10 uA sunk into the macro |
+| IBIAS | in | 10 uA sunk into the macro, also while the clock is stopped; after the source has been gated off, the first two searches are flagged as forced |
 | VREF | in | Sense reference, 0.20 V, decoupled on chip by 2 pF |
 | MATCH[15:0] | out | Latched flags, valid from the search delay after the falling edge to the next sense |
 | ADDR[3:0], HIT | out | Lowest matching row and any match, registered at the rising edge after the search |
+| FORCED | out | Registered with ADDR and HIT: 1 when the flags were not latched by that rising edge, so ADDR and HIT are invalid |
 | VDDA, VDDD, VSS | supply | Analog blocks on VDDA, controller on VDDD, 1.62 to 1.98 V |
 
 ## Setting up and running
 
 The project needs these tools, which the machine image carries: ngspice 45 with d_cosim, Icarus Verilog
-13, Python 3, make, the SKY130 kit under $PDK_ROOT, and `signoff`, the project's sign-off command.
-Only a `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that
-failed stands in signoff/pending.
+13, Magic and Netgen, KLayout, Python 3, make, the SKY130 kit under $PDK_ROOT, and `signoff`, the
+project's sign-off command. Only a `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN
+means that all that failed stands in signoff/pending.
 
 ```
-make sim      # the whole macro at typical: every search with its flags, address and hit
-make check    # builds from source, runs the short tests and signoff run on every configuration
+make sim         # the whole macro at typical: every search with its flags, address and hit
+make layout      # draws cam_core in Magic into build/layout/ (make layout-png redraws its picture)
+make check       # builds from source, runs the short tests and signoff on both configurations
+make crossings   # block benches at the crossings of the supply and temperature ranges (doc/crossings.md)
 ```
 
-`make sim` takes about 12 minutes on one core. `make check` runs the benches of every corner side by
-side and takes about ten minutes on 8 cores; .ci/run calls it, and prints signoff/pending and the time
-of each stage.
+tools/spice_run runs one deck at one corner outside signoff; for the macro's decks it draws and extracts
+the core first, so a hand run simulates what signoff simulates. `make check` runs signoff on the macro's
+configuration and on the core's side by side (tools/run_signoff takes the job counts from the cores and
+the memory); .ci/run calls it and prints signoff/pending, each stage's time and the CPU time.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a file; cam_row, cam_array, replica_row, cam_core and cam_analog are written by tools/gen_netlists.py |
+| layout/ | cam_core.tcl, the Magic script that draws the core, and core_bias.tcl, which it sources for the bias generator and the detector |
 | rtl/ | the controller in SystemVerilog |
 | benches/ | the sign-off decks, their stimulus generator benches/gen_benches.py, and benches/measure.py, which reads the decks' waveforms |
-| benches/blocks/ | short benches of single blocks |
-| signoff/ | the sign-off configuration, the locked limits and the open items |
-| tests/ | short tests of the measurements and benches; tests/cases holds their inputs |
-| doc/ | the design review table and the notes on design failures |
+| benches/blocks/ | short benches of single blocks, the latch noise estimate and the missing-VREF bench |
+| signoff/ | the two sign-off configurations, the locked limits and the open items |
+| tests/ | short tests of the measurements and benches; tests/cases holds their inputs, tests/faults the planted faults |
+| tools/ | the netlist generator, the run scripts, the crossings runner and the layout picture |
+| doc/ | the design review table, the core's layout, the crossings record and the notes on design failures |
 
-The leaf blocks in signoff/cam.toml are simulated from spice/; the decks include the levels above them.
+The leaf blocks in signoff/cam.toml are simulated from spice/, and cam_core from its extracted layout; the
+decks include the levels above them.
