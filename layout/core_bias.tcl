@@ -531,10 +531,11 @@ proc draw_bias_gen {} {
 
 # Trip detector
 #
-# The comparator sits on top: the p row with the ABBA input pair, the tail and the gain stage
-# source, then the n row with the mirror load, the gain device and the clamps. Below them the
-# phase logic stands in columns, each a pfet over an nfet with the same gate, so that the gate
-# nets join in the middle and the drains meet through the channels above and below.
+# The comparator sits on top: the p row with the ABBA input pair, the tail, the gain stage
+# source and the clamp of Y, then the n row with the mirror load, the gain device and the
+# clamps of D1 and X. Below them the phase logic stands in columns, each a pfet over an nfet
+# with the same gate, so that the gate nets join in the middle and the drains meet through the
+# channels above and below.
 
 proc core_bias::trip_detector {} {
     begin_cell trip_detector
@@ -547,17 +548,17 @@ proc core_bias::trip_detector {} {
         XAP 1.3 XAN 0.65   XIP 1.3 XIN 0.65   XCP1 1.3 XCN1 1.3   XRP1 3 XRN1 0.65
         XFP1 2 XFN1 0.42   XFP2 2 XFN2 0.42   XDP 1.3 XDN 0.65    XRP2 3 XRN2 0.65
         XEP2 4 XEN2 1      XLP4 2 XLN4 0.65   XLP5 2 XLN5 0.65    XEP1 4 XEN1 1
-        XCP2 1.3 XCN2 1.3  XCY 0.42 {} 0      XBP 1.3 XBN 0.65    XLP3 2 XLN3 0.65
+        XCP2 1.3 XCN2 1.3  XGP 0.84 XGN 0.42   XBP 1.3 XBN 0.65    XLP3 2 XLN3 0.65
         XLP2 2 XLN2 0.65   XLP1 2 XLN1 2      XSP 2 XSN 0.42
     }
     set groups {
         CLK {1 2}  ARMI {3 4 5}  DONE {6 7}  DONEB {8}  MLRST {9 10}
-        QB {11 12 13 14}  Q {15 16}  FS {17}  S {18}  Y {19}
+        QB {11 12 13}  CHGB {14}  Q {15 16}  FS {17}  S {18}  Y {19}
     }
 
     # tracks under the logic, nearest the nfets last
     set y 100
-    foreach nets {FS C1 {DONE SAE} {MLRST BIASEN} {CHGB QB} {ARM ARMI DONEB Q S}} {
+    foreach nets {FS {C1 CHG} {DONE SAE} {MLRST BIASEN} {CHGB QB} {ARM ARMI DONEB Q S}} {
         foreach net $nets {track_at n_$net $y}
         incr y $pitch
     }
@@ -582,7 +583,7 @@ proc core_bias::trip_detector {} {
 
     # tracks over the logic, nearest the pfets first
     set y [expr {$p_y + 600 + 70}]
-    foreach nets {{ARM ARMI R1 MLRST Q S} {CHGB QB} {DONEB SAE BIASEN} FS {E1 Y}} {
+    foreach nets {{ARM ARMI R1 MLRST Q S} {CHGB QB} {DONEB SAE BIASEN} FS {E1 CHG}} {
         foreach net $nets {track_at p_$net $y}
         incr y $pitch
     }
@@ -606,22 +607,27 @@ proc core_bias::trip_detector {} {
     } $left [expr {$row_top - 400}] bottom]
     set clamp_end [row {XCD n 0.42 0.15  XCX n 0.42 0.15} [expr {$mirror_end + 60}] $clamp_y bottom]
 
+    # The clamp of Y stands past the gain stage switch, its gate over the gap where CHG rises.
+    set gap [expr {$column_pitch / 2}]
+    set chg_riser [expr {[lindex $center 16] + $gap}]
+    place XCY p 0.42 0.18 [expr {$chg_riser - 178}] $comparator_y top
+
     set y [expr {$row_top + 70}]
     foreach nets {Y X D1 {T0 Y0} TAIL} {
         foreach net $nets {track_at $net $y}
         incr y $pitch
     }
     set y [expr {[rail_y XM1A] + 81}]
-    foreach net {RML VREF VBT Q} {
+    foreach net {RML VREF VBT CHGB} {
         track_at $net $y
         incr y $pitch
     }
 
     # comparator wiring
     set tail {XMT1_A XMT1_B XMT2_A XMT2_B}
-    foreach name [list {*}$tail XM6_A XM6_B XM3 XM4 XM5 XCD XCX] {hook $name left}
+    foreach name [list {*}$tail XM6_A XM6_B XCY XM3 XM4 XM5 XCD XCX] {hook $name left}
     foreach name {DUMMY_PAIR_L DUMMY_PAIR_R DUMMY_MIRROR_L DUMMY_MIRROR_R} {dummy $name}
-    foreach name [list {*}$tail XMTS_A XMTS_B XM1A XM2A XM2B XM1B XM6_A XM6_B XM6S XM3 XM4 XM5 XCD XCX] {
+    foreach name [list {*}$tail XMTS_A XMTS_B XM1A XM2A XM2B XM1B XM6_A XM6_B XM6S XCY XM3 XM4 XM5 XCD XCX] {
         gate_via $name
     }
     foreach name $tail {to $name right T0}
@@ -636,6 +642,7 @@ proc core_bias::trip_detector {} {
     to XM6_B right Y0
     to XM6S left Y0
     to XM6S right Y
+    to XCY right Y
     to XM3 right D1
     to XCD right D1
     to XM4 right X
@@ -659,15 +666,17 @@ proc core_bias::trip_detector {} {
     on RML 32
     on VREF 32 [between XM2A XM2B]
     on VBT 32 [between XMT1_B XMT2_A]
-    on Q [between XMTS_A XMTS_B] [get XM6S gx]
+    on CHGB [between XMTS_A XMTS_B] [get XM6S gx]
     jumper [between XM2A XM2B] $gate [level VREF]
     jumper [between XMT1_B XMT2_A] $gate [level VBT]
-    jumper [get XM6S gx] $gate [level Q]
+    jumper [get XM6S gx] $gate [level CHGB]
 
-    # Q comes down from the tail switches to the clamps
+    # CHGB climbs from the logic past the clamps to the tail switches
     set switch [between XMTS_A XMTS_B]
     set clamp_gate [gate_y XCD]
-    jumper $switch $clamp_gate [level Q]
+    jumper $switch [level p_CHGB] [level CHGB]
+    on p_CHGB $switch
+    via2 $switch $clamp_gate
     via2 $switch $gate
     span $clamp_gate [list [get XCD gx] $switch]
 
@@ -678,9 +687,9 @@ proc core_bias::trip_detector {} {
 
     # logic devices
     foreach name $logic {gate_via $name}
-    foreach name {XAP XIP XCP1 XRP1 XFP1 XDP XLP4 XCP2 XCY XBP XSP} {hook $name left}
+    foreach name {XAP XIP XCP1 XRP1 XFP1 XDP XLP4 XCP2 XGP XBP XSP} {hook $name left}
     foreach name {XEP1 XLP1 XCN2} {hook $name right}
-    foreach name {XAN XIN XRN1 XFN1 XFN2 XDN XRN2 XEN2 XLN4 XLN5 XEN1 XBN XLN3 XLN2 XLN1 XSN} {
+    foreach name {XAN XIN XRN1 XFN1 XFN2 XDN XRN2 XEN2 XLN4 XLN5 XEN1 XGN XBN XLN3 XLN2 XLN1 XSN} {
         hook $name left
     }
     bridge XFP1 XFP2
@@ -689,25 +698,24 @@ proc core_bias::trip_detector {} {
     bridge XLP2 XLP1
 
     # verticals: outputs in the gaps between columns, gate nets over a column of their group
-    set gap [expr {$column_pitch / 2}]
-    foreach {net index} {ARM 0 CHGB 2 SAE 10 BIASEN 14} {
+    foreach {net index} {ARM 0 CHGB 2 SAE 10 QB 12 BIASEN 14} {
         set vertical($net) [expr {[lindex $center $index] + $gap}]
     }
-    foreach {net index} {ARMI 2 DONE 5 DONEB 7 MLRST 8 QB 13 Q 14 FS 16 S 17 Y 18} {
+    foreach {net index} {ARMI 2 DONE 5 DONEB 7 MLRST 8 Q 14 FS 16 S 17 Y 18} {
         set vertical($net) [lindex $center $index]
     }
 
     foreach {name which net} {
         XAP right ARM  XIP right ARMI  XCP1 right CHGB  XCP2 right CHGB  XRP1 right R1  XRP2 left R1
         XFP2 right FS  XDP right DONEB  XRP2 right MLRST  XEP2 left SAE  XEP2 right E1  XEP1 left E1
-        XLP5 right Q  XCY right Y  XBP right BIASEN  XLP3 left QB  XSP right S
+        XLP5 right Q  XGP right CHG  XBP right BIASEN  XLP3 left QB  XSP right S
     } {
         to $name $which p_$net
     }
     foreach {name which net} {
         XAN right ARM  XIN right ARMI  XCN1 left CHGB  XCN1 right C1  XCN2 left C1
         XRN1 right MLRST  XRN2 right MLRST  XFN1 right FS  XFN2 right FS  XDN right DONEB
-        XEN2 right SAE  XEN1 right SAE  XLN4 right Q  XLN5 right Q  XBN right BIASEN
+        XEN2 right SAE  XEN1 right SAE  XGN right CHG  XLN4 right Q  XLN5 right Q  XBN right BIASEN
         XLN3 right QB  XLN2 right QB  XLN1 right QB  XSN right S
     } {
         to $name $which n_$net
@@ -738,12 +746,19 @@ proc core_bias::trip_detector {} {
     on n_DONE $vertical(DONE)
     jumper $vertical(DONE) [level n_DONE] $p_gate
 
-    # Q climbs from the logic to the tail switches, Y comes down to the set inverter
-    jumper $vertical(Q) [level p_Q] [level Q]
-    on Q $vertical(Q)
+    # QB leaves its gates beside the column of CHG, whose gate takes CHGB from the tail switches
+    span $p_gate [list [lindex $center 12] $vertical(QB)]
+    set chgb_riser [expr {[lindex $center 13] + $gap}]
+    span $p_gate [list [lindex $center 13] $chgb_riser]
+    jumper $chgb_riser $p_gate [level CHGB]
+    on CHGB $chgb_riser
+
+    # CHG rises to the clamp of Y, Y comes down to the set inverter
+    on n_CHG $chg_riser
+    on p_CHG $chg_riser
+    via2 $chg_riser [level p_CHG]
+    jumper $chg_riser [level n_CHG] [gate_y XCY]
     jumper $vertical(Y) $p_gate [level Y]
-    via2 $vertical(Y) [level p_Y]
-    on p_Y $vertical(Y)
     on Y $vertical(Y)
 
     # supply rails and spines
@@ -764,7 +779,7 @@ proc core_bias::trip_detector {} {
     ring_ties $logic
     ring_ties {DUMMY_MIRROR_L XM3 XM4 XM5 DUMMY_MIRROR_R XCD XCX}
     ring_ties {DUMMY_PAIR_L XM1A XM2A XM2B XM1B DUMMY_PAIR_R XMTS_A XMTS_B
-               XMT1_A XMT1_B XMT2_A XMT2_B XM6_A XM6_B XM6S}
+               XMT1_A XMT1_B XMT2_A XMT2_B XM6_A XM6_B XM6S XCY}
 
     # ports
     foreach net {ARM CHGB MLRST DONE} {on n_$net 32}
@@ -786,7 +801,7 @@ proc core_bias::trip_detector {} {
 
     # wells under the two p rows
     rect nwell [lindex [get XAP well] 0] [lindex [get XAP well] 1] [lindex [get XSP well] 2] [lindex [get XRP1 well] 3]
-    rect nwell [lindex [get DUMMY_PAIR_L well] 0] [lindex [get XM1A well] 1] [lindex [get XM6S well] 2] [lindex [get XM1A well] 3]
+    rect nwell [lindex [get DUMMY_PAIR_L well] 0] [lindex [get XM1A well] 1] [lindex [get XCY well] 2] [lindex [get XM1A well] 3]
     end_cell
 }
 
