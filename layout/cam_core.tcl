@@ -143,10 +143,10 @@ proc row_width {type devices} {
     expr {$total - $ring_gap}
 }
 
-# centres along x, the row centred on x = 0
-proc row_xs {type devices} {
+# centres along x, the row centred on x = shift
+proc row_xs {type devices {shift 0}} {
     global ring_gap
-    set x [expr {-[row_width $type $devices] / 2.0}]
+    set x [expr {$shift - [row_width $type $devices] / 2.0}]
     set xs {}
     foreach dev $devices {
         lassign $dev name w l
@@ -158,9 +158,9 @@ proc row_xs {type devices} {
 }
 
 # pins of a row: {net x side kind} where side is up (into the channel above) or down
-proc row_pins {type devices} {
+proc row_pins {type devices {shift 0}} {
     set pins {}
-    foreach dev $devices x [row_xs $type $devices] {
+    foreach dev $devices x [row_xs $type $devices $shift] {
         lassign $dev name w l left gate right
         set o [fet_outline $type $w $l]
         set sd [expr {$l / 2.0 + 0.145}]
@@ -243,6 +243,55 @@ proc assign_tracks {channel pins {pad 0.26} {column 0.5} {apart {}}} {
     return [list $placed $track $span]
 }
 
+# A channel with a symmetric group: the group's nets take the bottom tracks in the order given,
+# each entry a list of nets that share one track, and an entry of - leaves a track empty. Each
+# net of a twin pair gets the mirror image of its twin's span about x = 0, so both lines have the
+# same length and face the same neighbours, and a net with no twin is made symmetric itself.
+# The other nets are packed above as usual.
+proc assign_symmetric {channel pins group twins apart} {
+    set members [concat {*}$group]
+    set others {}
+    set span [dict create]
+    foreach pin $pins {
+        lassign $pin net x
+        if {[lsearch -exact $members $net] < 0} {
+            lappend others $pin
+            continue
+        }
+        set twin [expr {[dict exists $twins $net] ? [dict get $twins $net] : $net}]
+        foreach target [list $net $twin] sign {1 -1} {
+            set x_mirror [expr {$sign * $x}]
+            if {[dict exists $span $target]} {
+                lassign [dict get $span $target] lo hi
+                dict set span $target [list [expr {min($lo, $x_mirror)}] [expr {max($hi, $x_mirror)}]]
+            } else {
+                dict set span $target [list $x_mirror $x_mirror]
+            }
+        }
+    }
+    lassign [assign_tracks $channel $others 0.26 0.5 $apart] placed count other_span
+    set track $count
+    foreach entry $group {
+        foreach net $entry { if {$net ne "-"} { dict set placed $net $track } }
+        incr track
+    }
+    set span [dict merge $other_span $span]
+
+    # a stub from the row above must end above a stub from below in the same column
+    foreach a $pins {
+        lassign $a net_a xa side_a
+        if {$side_a ne "down"} continue
+        foreach b $pins {
+            lassign $b net_b xb side_b
+            if {$side_b ne "up" || $net_b eq $net_a || abs($xa - $xb) >= 0.5} continue
+            if {[dict get $placed $net_a] >= [dict get $placed $net_b]} {
+                error "channel $channel: $net_a must lie above $net_b at x = $xa"
+            }
+        }
+    }
+    return [list $placed $track $span]
+}
+
 proc by_left {span a b} {
     set la [lindex [dict get $span $a] 0]
     set lb [lindex [dict get $span $b] 0]
@@ -252,15 +301,16 @@ proc by_left {span a b} {
 }
 
 # Build one block cell.
-#   rows: list of {type devices}, bottom first
+#   rows: list of {type devices ?shift?}, bottom first, each row centred on x = shift
 #   ports: list of {net edge} with edge top or bottom; the net leaves the block on a riser
 #   fixed: dict net -> x for risers placed by hand
 #   keepout: x ranges {x0 x1} where no automatic riser may go
 #   extra: list of {net channel x}, a via2 that hand-drawn metal3 meets on the net's track
 #   apart: nets kept off neighbouring tracks
+#   symmetry: dict with groups (channel -> group for assign_symmetric) and twins (net -> twin)
 # Returns a dict of port positions {net {x y}} at the block's edges, and the row and
 # channel extents.
-proc build_block {cell rows ports fixed keepout extra {apart {}}} {
+proc build_block {cell rows ports fixed keepout extra {apart {}} {symmetry {}}} {
     global track_pitch track_width track_margin riser_width riser_pitch
 
     set nrows [llength $rows]
@@ -270,8 +320,9 @@ proc build_block {cell rows ports fixed keepout extra {apart {}}} {
     # pins into channels
     set r 0
     foreach row $rows {
-        lassign $row type devices
-        foreach pin [row_pins $type $devices] {
+        lassign $row type devices shift
+        if {$shift eq ""} { set shift 0 }
+        foreach pin [row_pins $type $devices $shift] {
             lassign $pin net x side tag
             if {$side eq "up"} {
                 lappend chpins([expr {$r + 1}]) [list $net $x up $tag]
@@ -368,7 +419,12 @@ proc build_block {cell rows ports fixed keepout extra {apart {}}} {
 
     # tracks
     for {set c 0} {$c < $nch} {incr c} {
-        set result [assign_tracks "$cell/$c" $chpins($c) 0.26 0.5 $apart]
+        if {[dict exists $symmetry groups $c]} {
+            set result [assign_symmetric "$cell/$c" $chpins($c) [dict get $symmetry groups $c] \
+                [dict get $symmetry twins] $apart]
+        } else {
+            set result [assign_tracks "$cell/$c" $chpins($c) 0.26 0.5 $apart]
+        }
         set chtrack($c) [lindex $result 0]
         set chcount($c) [lindex $result 1]
         set chspan($c) [lindex $result 2]
@@ -399,8 +455,9 @@ proc build_block {cell rows ports fixed keepout extra {apart {}}} {
     # devices, top-aligned in each row, and one well over each pfet row
     set r 0
     foreach row $rows {
-        lassign $row type devices
-        set xs [row_xs $type $devices]
+        lassign $row type devices shift
+        if {$shift eq ""} { set shift 0 }
+        set xs [row_xs $type $devices $shift]
         foreach dev $devices x $xs {
             lassign $dev name w l
             set o [fet_outline $type $w $l]
@@ -590,27 +647,30 @@ proc fingers {devices type entries {rename {}}} {
 
 # ---------- sense latch ----------
 
-# The input pair is XM10 XM12 XM13 XM11 (ABBA), flanked by the regenerative pfets and the
-# two halves of the tail. The latch is drawn once and placed twice, the second time mirrored.
+# The latch is a mirror image of itself about x = 0 with each device facing its twin, so ML and
+# ref, the pair's drains and the regenerative nodes each see the same wiring as their twin. The
+# input pair is interleaved (XM10 XM12 XM11 XM13) for that reason rather than drawn ABBA. The
+# regenerative nfets sit in the row just above the input row, which keeps missed and matched
+# short. The latch is drawn once and placed twice, the second time mirrored.
 proc draw_latch {} {
     global root latch_ports latch_info
 
     set devices [spice_devices $root/spice/sense_latch.spice sense_latch]
 
     set input [fingers $devices pfet {
-        {XM9 2 sd 1} {XM14 1 sd} {XM10 1 sd} {XM12 1 sd} {XM13 1 sd} {XM11 1 sd} {XM15 1 ds} {XM9 2 ds 2}
-    }]
-
-    set logic_p [fingers $devices pfet {
-        {XM2 1 sd} {XM4 1 ds} {XM6 2 sd} {XM21 1 sd} {XM22 1 sd} {XM26 1 ds} {XM25 1 ds} {XM30 1 sd}
+        {XM9 2 sd 1} {XM14 1 sd} {XM10 1 sd} {XM12 1 sd} {XM11 1 ds} {XM13 1 ds} {XM15 1 ds} {XM9 2 ds 2}
     }]
     set logic_n [fingers $devices nfet {
-        {XM1 1 sd} {XM3 1 ds} {XM5 1 sd} {XM7 1 ds} {XM8 1 sd} {XM18 1 sd}
-        {XM19 1 sd} {XM16 1 ds} {XM17 1 sd} {XM20 1 ds}
-        {XM23 1 sd} {XM24 1 ds} {XM28 1 sd} {XM27 1 ds} {XM29 1 sd}
+        {XM7 1 ds} {XM8 1 sd} {XM5 1 sd}
+        {XM24 1 sd} {XM23 1 ds} {XM19 1 sd} {XM16 1 ds} {XM18 1 ds} {XM17 1 sd} {XM20 1 ds} {XM27 1 sd} {XM28 1 ds}
+        {XM1 1 sd} {XM3 1 ds} {XM29 1 sd}
     }]
+    set logic_p [fingers $devices pfet {
+        {XM2 1 sd} {XM4 1 ds} {XM6 2 sd 1} {XM21 1 sd} {XM22 1 sd} {XM26 1 ds} {XM25 1 ds} {XM6 2 ds 2} {XM30 1 sd}
+    }]
+    set logic_shift [expr {-[row_width pfet [lrange $logic_p 0 0]] / 2.0 - 0.18}]
 
-    set rows [list [list pfet $input] [list pfet $logic_p] [list nfet $logic_n]]
+    set rows [list [list pfet $input] [list nfet $logic_n] [list pfet $logic_p $logic_shift]]
 
     # reference capacitor left of the input row, its top plate reached from the right
     lassign [dict get $devices XC1] kind top bottom - mw ml
@@ -622,12 +682,17 @@ proc draw_latch {} {
     # runs the latch's full height, crosses the bottom plate and ties it
     set x_mim [ongrid [expr {$x_ref - 0.2 - 1.4 - ($mw / 2.0 + 0.73)}]]
     set x_vss [ongrid [expr {$x_mim - $mw / 2.0 + 0.5}]]
-    set fixed [dict create ref $x_ref VSS $x_vss]
-    set keepout [list [list [expr {$x_mim - $plate_half_x - 1.1}] $x_ref]]
+    set fixed [dict create ref $x_ref VSS $x_vss sae_b 0.0 ml_drain -0.8 ref_drain 0.8 missed -1.6 matched 1.6]
+    set keepout [list [list [expr {$x_mim - $plate_half_x - 1.1}] $x_ref] {-2.1 2.1}]
 
     set ports {{ML bottom} {VREF bottom} {SAE top} {ARM top} {MATCH top}
                {VDD top} {VSS top} {VDD bottom} {VSS bottom}}
-    set info [build_block core_latch $rows $ports $fixed $keepout {}]
+    set twins {ML ref ref ML ml_drain ref_drain ref_drain ml_drain missed matched matched missed}
+    set groups [dict create \
+        0 {- ML missed matched ref -} \
+        1 {- missed ml_drain ref_drain matched - VDD} \
+        2 {- {missed matched} ml_drain ref_drain - VSS}]
+    set info [build_block core_latch $rows $ports $fixed $keepout {} {} [dict create groups $groups twins $twins]]
 
     # capacitor, mirrored so that its bottom-plate strap faces away from the devices
     lassign [lindex [dict get $info rows] 0] input_bot input_top
