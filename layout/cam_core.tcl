@@ -247,9 +247,8 @@ proc assign_tracks {channel pins {pad 0.26} {column 0.5} {apart {}}} {
 # each entry a list of nets that share one track, and an entry of - leaves a track empty. Each
 # net of a twin pair gets the mirror image of its twin's span about x = 0, so both lines have the
 # same length and face the same neighbours, and a net with no twin is made symmetric itself.
-# With mirror 0 the spans stay as drawn and the group only fixes the order. The other nets are
-# packed above as usual.
-proc assign_symmetric {channel pins group twins apart {pad 0.26} {column 0.5} {mirror 1}} {
+# The other nets are packed above as usual.
+proc assign_symmetric {channel pins group twins apart} {
     set members [concat {*}$group]
     set others {}
     set span [dict create]
@@ -260,8 +259,7 @@ proc assign_symmetric {channel pins group twins apart {pad 0.26} {column 0.5} {m
             continue
         }
         set twin [expr {[dict exists $twins $net] ? [dict get $twins $net] : $net}]
-        set targets [expr {$mirror ? [list $net $twin] : [list $net]}]
-        foreach target $targets sign {1 -1} {
+        foreach target [list $net $twin] sign {1 -1} {
             set x_mirror [expr {$sign * $x}]
             if {[dict exists $span $target]} {
                 lassign [dict get $span $target] lo hi
@@ -271,7 +269,7 @@ proc assign_symmetric {channel pins group twins apart {pad 0.26} {column 0.5} {m
             }
         }
     }
-    lassign [assign_tracks $channel $others $pad $column $apart] placed count other_span
+    lassign [assign_tracks $channel $others 0.26 0.5 $apart] placed count other_span
     set track $count
     foreach entry $group {
         foreach net $entry { if {$net ne "-"} { dict set placed $net $track } }
@@ -285,7 +283,7 @@ proc assign_symmetric {channel pins group twins apart {pad 0.26} {column 0.5} {m
         if {$side_a ne "down"} continue
         foreach b $pins {
             lassign $b net_b xb side_b
-            if {$side_b ne "up" || $net_b eq $net_a || abs($xa - $xb) >= $column} continue
+            if {$side_b ne "up" || $net_b eq $net_a || abs($xa - $xb) >= 0.5} continue
             if {[dict get $placed $net_a] >= [dict get $placed $net_b]} {
                 error "channel $channel: $net_a must lie above $net_b at x = $xa"
             }
@@ -422,9 +420,8 @@ proc build_block {cell rows ports fixed keepout extra {apart {}} {symmetry {}}} 
     # tracks
     for {set c 0} {$c < $nch} {incr c} {
         if {[dict exists $symmetry groups $c]} {
-            set mirror [expr {[dict exists $symmetry mirror] ? [dict get $symmetry mirror] : 1}]
             set result [assign_symmetric "$cell/$c" $chpins($c) [dict get $symmetry groups $c] \
-                [dict get $symmetry twins] $apart 0.26 0.5 $mirror]
+                [dict get $symmetry twins] $apart]
         } else {
             set result [assign_tracks "$cell/$c" $chpins($c) 0.26 0.5 $apart]
         }
@@ -782,13 +779,8 @@ proc draw_sources {} {
     set rows [list [list nfet $renamed] [list pfet $units]]
     set ports {{ML0 top} {ML1 top} {RML top} {VBP top} {VBC top} {VDD top} {VSS top}
                {CHGB_R bottom} {MLRST_R bottom}}
-    # The three match lines run side by side across the row, so they are kept apart. ML0 and
-    # ML1 each get an empty track on both sides, and their risers sit at mirrored places so that
-    # the two lines can share one track of the band above.
-    set top_channel [llength $rows]
-    set symmetry [dict create groups [dict create $top_channel {- ML0 - ML1 -}] twins {} mirror 0]
-    set source_info [build_block core_sources $rows $ports {ML0 -2.4 ML1 2.4 RML 0.0 VBP -1.2 VBC 1.2 VDD -3.6 VSS 3.6} {} {} \
-        {ML0 ML1 RML CHGB_R MLRST_R} $symmetry]
+    # the three match lines run side by side across the row, so they are kept apart
+    set source_info [build_block core_sources $rows $ports {} {} {} {ML0 ML1 RML CHGB_R MLRST_R}]
 }
 
 # ---------- top-level wiring bands ----------
@@ -799,13 +791,9 @@ proc draw_sources {} {
 set band_pitch 0.8
 set band_margin 0.6
 
-proc band_plan {name pins {apart {}} {group {}} {twins {}}} {
+proc band_plan {name pins {apart {}}} {
     global band_pitch band_margin
-    if {[llength $group] > 0} {
-        set result [assign_symmetric $name $pins $group $twins $apart 0.8 1.2]
-    } else {
-        set result [assign_tracks $name $pins 0.8 1.2 $apart]
-    }
+    set result [assign_tracks $name $pins 0.8 1.2 $apart]
     set count [expr {max([lindex $result 1], 1)}]
     set height [expr {2 * $band_margin + ($count - 1) * $band_pitch}]
     return [dict create tracks [lindex $result 0] span [lindex $result 2] height $height pins $pins]
@@ -1029,8 +1017,7 @@ if {[catch {
         if {$net ne "BIASEN"} { lappend pins [list $net [ongrid $x] down bias$k] }
         incr k
     }
-    # ML0 and ML1 share the band's lowest track, each the other's mirror image
-    set low_band [band_plan low $pins {ML0 ML1 RML VREF VBP VBC} {- - {ML0 ML1} -} {ML0 ML1 ML1 ML0}]
+    set low_band [band_plan low $pins {ML0 ML1 RML VREF VBP VBC}]
     set y_latch [ongrid [expr {$band_bottom + [dict get $low_band height]}]]
     set y_bias [ongrid [expr {$y_latch + 1.5 - $by0}]]
 
