@@ -10,7 +10,7 @@ layout/core_bias.tcl, which the script sources.
 ![cam_core](cam_core_layout.png)
 
 The picture was made by `make layout-png` from the layout that layout/cam_core.tcl draws at commit
-1a5718d (133.2 um x 62.2 um).
+d0103e5 (135.9 um x 70.6 um).
 
 ## Floorplan
 
@@ -43,14 +43,21 @@ Some lines are kept off neighbouring tracks because they would couple into the d
 
 ## Sense latch
 
-The input pair is drawn as XM10 XM12 XM13 XM11 (ABBA), flanked by the regenerative pfets and the two
-halves of the tail. The reference capacitor sits beside the input row on the latch's outer side. Because
-latch 1 mirrors latch 0, the two capacitors and the two match-line entries lie symmetrically about the
-core's centre. The rows above hold the regenerative nfets, the sense and arm clocks, the reference switch
-and the output latch.
+The latch is a mirror image of itself about its centre, each device opposite its twin, so ML and ref, the
+input pair's drains and the regenerative nodes each see the same wiring as their twin. The input row holds
+the tail's two halves, the regenerative pfets and the input pair, interleaved as XM10 XM12 XM11 XM13 since
+an ABBA pair cannot be its own mirror image once ML and ref swap sides. The nfets sit in the row above,
+with the regenerative and reset nfets in the middle, so missed and matched reach them across one row. The
+clocks' pfets, the output latch's pfets and the output buffer's pfet form the top row. The reference capacitor sits beside the input
+row on the latch's outer side, and because latch 1 mirrors latch 0, the two capacitors and the two
+match-line entries lie symmetrically about the core's centre.
 
-The routing inside the latch is not mirror-symmetric, and the extracted latch flips about 25 to 70 mV above
-VREF, depending on the corner. The note on the latch's systematic offset gives the cause and what was tried.
+In the three channels that carry the pair's nets, the twins take a group of tracks at the bottom of the
+channel with an empty track on each side, and each net's track is the mirror image of its twin's. Twins
+that must cross lie on neighbouring tracks in mirrored order. The risers of sae_b, the drains and the
+regenerative nodes stand in fixed columns about the centre. The extracted couplings of each twin agree
+within about 0.4 fF, and the mean offset fell from 25 to 69 mV to under 8 mV at every corner. The note on
+the latch's systematic offset tells how we got there.
 
 ## Ports
 
@@ -74,29 +81,33 @@ From `signoff run signoff/cam_core.toml` on the extracted core, parasitic capaci
 |---|---|
 | DRC, the kit's KLayout deck and Magic's full rules | no errors |
 | LVS against spice/cam_core.spice and its blocks | match |
-| Area | 8285 um2 (133.2 um x 62.2 um) |
+| Area | 9590 um2 (135.9 um x 70.6 um) |
 | Planted fault (reference capacitor's via left out) | caught by LVS |
 
 | Corner | Offset sigma, row 0 (limit 10 mV) | Mean offset, row 0 | Sigma, row 1 | Mean, row 1 |
 |---|---|---|---|---|
-| tt | 8.09 mV | 47.9 mV | 7.34 mV | 44.7 mV |
-| ss_cold | 6.88 mV | 25.2 mV | 5.92 mV | 24.4 mV |
-| ff_hot | 9.49 mV | 69.0 mV | 10.02 mV | 64.0 mV |
+| tt | 8.01 mV | 4.8 mV | 7.77 mV | 1.9 mV |
+| ss_cold | 7.03 mV | 4.7 mV | 6.12 mV | 2.4 mV |
+| ff_hot | 8.97 mV | 7.3 mV | 8.98 mV | 2.9 mV |
 
-The row holds row 0 only. The schematic gives 8.31 mV of sigma at ff_hot on the same bench and seeds.
+The sign-off row holds row 0 only. Each figure comes from 30 fixed seeds, and a sigma of 30 samples
+spreads by about 13 % on its own. Another 60 seeds at ff_hot gave 9.66 mV for row 0 and 10.33 mV for row 1,
+so the true sigma at ff_hot is close to the limit. The note on the offset sigma's draws has the details.
 
 Wire capacitance of the core's nets from the extraction, and the devices' own capacitance at the bench's
 reset point (arm and sense low, latch tail off), from the kit's models at tt:
 
 | Net | Wire | Devices |
 |---|---|---|
-| ML0 | 26.0 fF | 3.6 fF |
-| ML1 | 18.2 fF | 3.6 fF |
+| ML0 | 27.2 fF | 3.6 fF |
+| ML1 | 19.3 fF | 3.6 fF |
 | RML | 18.5 fF | 4.3 fF |
 | VBP | 29.4 fF | 18.8 fF |
 | VBC | 34.5 fF | 20.3 fF |
-| SAE_R | 31.4 fF | 9.8 fF |
-| ARM_R | 29.1 fF | 2.7 fF |
+| SAE_R | 36.5 fF | 9.8 fF |
+| ARM_R | 32.1 fF | 2.7 fF |
 
-ML0 carries 7.8 fF more wire than ML1, because the A units sit at both ends of the source row and latch 0's
-input is farther from the row's centre.
+VREF carries 32.3 fF of wire, and each latch's reference node 12.7 fF. ML0 carries 8.0 fF more wire than
+ML1, because it runs beside VDD across the source row and in the lower band. Mirrored risers and one shared
+band track brought the two lines to 19.3 and 17.8 fF, but that layout is not kept, for the reason the note
+on match-line balance gives.
