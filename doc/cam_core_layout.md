@@ -46,11 +46,11 @@ Some lines are kept off neighbouring tracks because they would couple into the d
 The latch is a mirror image of itself about its centre, each device opposite its twin, so ML and ref, the
 input pair's drains and the regenerative nodes each see the same wiring as their twin. The input row holds
 the tail's two halves, the regenerative pfets and the input pair, interleaved as XM10 XM12 XM11 XM13 since
-an ABBA pair cannot be its own mirror image once ML and ref swap sides. The nfets sit in the row above,
-with the regenerative and reset nfets in the middle, so missed and matched reach them across one row. The
-clocks' pfets, the output latch's pfets and the output buffer's pfet form the top row. The reference capacitor sits beside the input
-row on the latch's outer side, and because latch 1 mirrors latch 0, the two capacitors and the two
-match-line entries lie symmetrically about the core's centre.
+an ABBA pair cannot be its own mirror image once ML and ref swap sides. The nfets sit in the row above, with
+the regenerative and reset nfets in the middle, so missed and matched reach them across one row. The clocks'
+pfets, the output latch's pfets and the output buffer's pfet form the top row. The reference capacitor sits
+beside the input row on the latch's outer side, and because latch 1 mirrors latch 0, the two capacitors and
+the two match-line entries lie symmetrically about the core's centre.
 
 In the three channels that carry the pair's nets, the twins take a group of tracks at the bottom of the
 channel with an empty track on each side, and each net's track is the mirror image of its twin's. Twins
