@@ -33,13 +33,13 @@ XM12 ref_drain ref tail VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 p
 XM13 ref_drain ref tail VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * regenerative pair, pfets short for speed since the input pair's gain divides their offset
-* The nfets are 0.36 um2, four times the first cut: at ff_hot their spread had come through to the
-* input (8.3 mV of sigma, 6.8 mV with these). The reference side pulls its output up when ML is the
-* higher input, so that output sets the flag.
+* The nfets are 0.72 um2, eight times the first cut: in the drawn core their spread came through to
+* the input at ff_hot (12.3 mV of sigma with 0.36 um2, 7.6 mV with these). The reference side pulls
+* its output up when ML is the higher input, so that output sets the flag.
 XM14 missed matched ml_drain VDD sky130_fd_pr__pfet_01v8 w=3 l=0.18 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XM15 matched missed ref_drain VDD sky130_fd_pr__pfet_01v8 w=3 l=0.18 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XM16 missed matched VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.3 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XM17 matched missed VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.3 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XM16 missed matched VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.45 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XM17 matched missed VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.45 ad=0.464 as=0.464 pd=3.78 ps=3.78
 
 * reset, minimum size
 * The pair's drains are only shorted together, not grounded. Grounding them made the decision

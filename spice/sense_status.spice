@@ -23,8 +23,8 @@ XM13 ref_drain VREF tail VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 
 * regenerative pair and reset, as in a row
 XM14 missed matched ml_drain VDD sky130_fd_pr__pfet_01v8 w=3 l=0.18 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XM15 matched missed ref_drain VDD sky130_fd_pr__pfet_01v8 w=3 l=0.18 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XM16 missed matched VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.3 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XM17 matched missed VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.3 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XM16 missed matched VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.45 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XM17 matched missed VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.45 ad=0.464 as=0.464 pd=3.78 ps=3.78
 XM18 ml_drain sae_b ref_drain VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM19 missed sae_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM20 matched sae_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
