@@ -43,16 +43,18 @@ XMC6 DP VBC AP VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.18 ad=0.435 as=0.435 pd=3.5
 XHP1 DP EN VBP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XHP2 DP ENB VBP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* VBC branch, 1 x IBIAS
-* At twice IBIAS the stack pulled VBC to 0.14 V at ss_cold and put its own sink in triode. One
-* IBIAS gives 0.30 V there and still leaves the source units 0.19 V of drain.
+* VBC branch, 2 x IBIAS
+* Twice IBIAS brings VBC down from the rail within the first restore after a long stop. The top
+* device is 0.84 um wide so the stack still leaves VBC at 0.27 V at ss_cold and its sink saturated;
+* at 0.42 um it pulled VBC to 0.14 V and put the sink in triode.
 XMN5 SC IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN6 SC IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSC DC EN SC VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * VBC self-cascode
-* The narrow triode device on top sets the source units' drain voltage (0.17 V at fs_cold to 0.25 V
-* at ff_hot), and it tracks the cascodes across corners because both share the gate and the process.
-XMT1 AC VBC VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The triode device on top sets the source units' drain voltage, and it tracks the cascodes across
+* corners because both share the gate and the process.
+XMT1 AC VBC VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMD1 DC VBC AC VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.18 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMD2 DC VBC AC VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.18 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMD3 DC VBC AC VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.18 ad=0.435 as=0.435 pd=3.58 ps=3.58
