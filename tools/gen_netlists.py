@@ -99,9 +99,12 @@ def cam_analog():
     columns = " ".join(bus("BL") + bus("BLB") + bus("SL") + bus("SLB"))
     body += ["", "* array",
              f"XARRAY {columns} {' '.join(bus('WL', WORDS))} {' '.join(bus('ML', WORDS))} VDDA VSS cam_array",
-             "", "* replica line, two rows' load with a search-line pair each"]
-    for k in range(REPLICA_ROWS):
-        body += [f"XRSLD{k} ARM RSL{k} RSLB{k} VDDA VSS sl_driver", f"XREP{k} RSL{k} RSLB{k} RML VDDA VSS replica_row"]
+             "", "* replica line, two rows' load",
+             "* Only the first row toggles its search lines. A complementary pair's kicks on the match line cancel",
+             "* to first order, so a second toggling pair would only cost energy; the second row holds one compare",
+             "* device of each cell on, as a row does.",
+             "XRSLD0 ARM RSL0 RSLB0 VDDA VSS sl_driver", "XREP0 RSL0 RSLB0 RML VDDA VSS replica_row"]
+    body += [f"XREP{k} VDDA VSS RML VDDA VSS replica_row" for k in range(1, REPLICA_ROWS)]
     body += ["", "* core: bias, detector, replica source, rows 0 and 1",
              "XCORE IBIAS VREF CLK DONE RML SAE CHGB MLRST ARM SAE_R CHGB_R MLRST_R ARM_R VBP VBC ML0 ML1 MATCH0 MATCH1 VDDA VSS cam_core",
              "", "* control lines across the rows",
