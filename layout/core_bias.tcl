@@ -340,7 +340,7 @@ proc core_bias::bias_gen {} {
     set left 300
 
     # mirror sinks
-    set sinks {XMN1 XMN2 XMN5 XMN0 XMN7 XMN3 XMN4}
+    set sinks {XMN1 XMN2 XMN5 XMN6 XMN0 XMN7 XMN3 XMN4}
     set devices {DUMMY_SINK_L n 2 0.5}
     foreach name $sinks {lappend devices $name n 2 0.5}
     lappend devices DUMMY_SINK_R n 2 0.5
@@ -357,7 +357,7 @@ proc core_bias::bias_gen {} {
     set sc [expr {$sp + $pitch}]
     set st [expr {$sc + $pitch}]
     foreach name {XMN1 XMN2 XMN3 XMN4} {strip $name right $sp}
-    strip XMN5 right $sc
+    foreach name {XMN5 XMN6} {strip $name right $sc}
     strip XMN7 right $st
 
     # switches, hold gates, enable inverter and VBT diode
@@ -371,7 +371,7 @@ proc core_bias::bias_gen {} {
     } $left $mixed_y bottom]
     set pside [row {
         XIP p 0.84 0.18  XHP2 p 0.42 0.18  XHC2 p 0.42 0.18
-        XMT1 p 0.42 0.18  XMT p 2 0.5
+        XMT1 p 0.84 0.18  XMT p 2 0.5
     } [expr {$nside + 400}] $mixed_y bottom]
     foreach name {XIN XIP XMT1 XMT} {hook $name left}
     foreach name {XMST XMSC XMSP XHC1 XHP1 XIN XIP XHP2 XHC2 XMT1} {gate_via $name}
@@ -446,7 +446,7 @@ proc core_bias::bias_gen {} {
 
     # tracks of the channel under the sinks' drains
     span $sp [list [get XMN1 right] [get XMN4 right] [get XMSP left]]
-    span $sc [list [get XMN5 right] [get XMSC left]]
+    span $sc [list [get XMN5 right] [get XMN6 right] [get XMSC left]]
     span $st [list [get XMN7 right] [get XMST left]]
     foreach {name net} [list XMSP $sp XMSC $sc XMST $st] {
         set x [get $name left]
