@@ -41,9 +41,11 @@ CROUTE ml row_vss {11f*wire}
 .ic v(xrow.xc15.d)={vref_level} v(xrow.xc15.db)={vref_level+vdd}
 
 * arm, then sense
-VARM arm_source 0 pwl(0 0 0.5n 0 0.6n {vdd})
+* The match line starts at ground and settles through its stack, about 0.5 ns a time constant, so
+* the sense waits 3.5 ns. At 1.5 ns an inserted +15 mV read back as +12 mV.
+VARM arm_source 0 pwl(0 0 2.5n 0 2.6n {vdd})
 RARM arm_source arm 500
-VSAE sae_source 0 pwl(0 0 1.5n 0 1.6n {vdd})
+VSAE sae_source 0 pwl(0 0 3.5n 0 3.6n {vdd})
 RSAE sae_source sae 500
 
 XDUT ml vref sae arm match vdd 0 sense_latch
@@ -59,13 +61,13 @@ let resolved = 0
 
 * ends of the range
 alter vstep dc = low
-tran 5p 4.5n
+tran 5p 6.5n
 let flag = v(match)[length(v(match)) - 1] / v(vdd)[0]
 set flag_low = "$&flag"
 setplot const
 destroy all
 alter vstep dc = high
-tran 5p 4.5n
+tran 5p 6.5n
 let flag = v(match)[length(v(match)) - 1] / v(vdd)[0]
 set flag_high = "$&flag"
 setplot const
@@ -93,7 +95,7 @@ let counted = 0
 repeat 14
   let middle = (low + high) / 2
   alter vstep dc = middle
-  tran 5p 4.5n
+  tran 5p 6.5n
   let flag = v(match)[length(v(match)) - 1] / v(vdd)[0]
   set flag_middle = "$&flag"
   setplot const
