@@ -129,11 +129,14 @@ Review of the whole macro at typical
      - serious
      - The replica source is two units, a row's source, charging two rows' load, so it keeps the half
        rate and matches a row; it sits in the core's source row between rows 0 and 1. The bias diode
-       has six units instead of eight, so each unit runs at 6.7 uA: the race is a quarter shorter and
-       the units match better. A larger detector pair was tried and dropped (see the note on it).
-     - Row search_mismatch_delay (and search_mismatch_margin): the one-search deck benches/search_mc.sp,
-       a matched row turning into a single miss at bit 15, 10 mismatch samples at ss_cold, mean plus
-       3 sigma at most 6 ns.
+       has six units instead of eight and the source units are 1.2 times the diode's unit, so a row
+       gets 16 uA: the race is shorter and the units match better. On the drawn core the wiring cost
+       about 2 ns at ss_cold, which the detector at twice its currents, a stronger set-reset latch and
+       the wider source units won back in part (see the notes on the extracted core).
+     - Row search_mismatch_delay (and search_mismatch_margin, status_after_flags_mismatch): the
+       one-search deck benches/search_mc.sp, a matched row turning into a single miss at bit 15, 10
+       mismatch samples at ss_cold, mean plus 3 sigma at most 6 ns. Met on the schematic (4.65 ns); on
+       the extracted core it stands in signoff/pending with its figure.
    * - V2
      - A forced sense corrupted the next search: MLRST discharged the match lines before FORCE arrived,
        and FORCE then held the whole next cycle. TRIP was sampled on the edge that cleared it.
@@ -176,8 +179,11 @@ Review of the whole macro at typical
      - The kick cancellation would drift once the core is drawn: the offset moves about 2.5 mV per fF
        between the reference MIM and the match line.
      - moderate
-     - The MIM is sized from the extracted match line of rows 0 and 1; rows 2 to 15 and the replica line
-       carry the same estimated route.
+     - The MIM (5.4 um a side, about 62 fF) is sized from the extracted match line of rows 0 and 1
+       (22 fF of wire against 11 fF on the drawn reference node); rows 2 to 15 carry the difference,
+       11 fF, as their estimated route, and the offset bench's row carries it too. The latch was then
+       redrawn as a mirror image of itself, which took its systematic offset from 25 to 69 mV down to
+       under 8 mV, and its regenerative nfets grew to 0.72 um2 for the sigma at ff_hot.
      - core_offset_sigma on the extracted core at tt, ss_cold and ff_hot (signoff/cam_core.toml).
    * - V7
      - SAE_R, CHGB_R, MLRST_R, ARM_R, VBP, VBC and VREF crossed the rows with no wire load.
@@ -195,7 +201,7 @@ Review of the whole macro at typical
      - CI time grew past its aim with the longer decks and the core's samples.
      - moderate
      - The mismatch row runs a one-search deck; the core's configuration runs beside the macro's on the
-       cores that the memory leaves (tools/run_signoff).
+       cores that the memory leaves (tools/run_signoff), with the job counts taken from the machine.
      - .ci/run prints each stage's time and its CPU time; the README gives CI's wall time.
    * - M1
      - VBC settled at 0.14 V at ss_cold, putting its own sink in triode.
@@ -212,7 +218,8 @@ Review of the whole macro at typical
      - minor
      - SAE is the NOR of the latch and MLRST, so restore gates it off. A balanced status dummy then
        stalled the reset with VREF at 0 V; it now takes either decision and has a small skew.
-     - search bench with VVREF at 0 V (make crossings): one SAE and one DONE per search.
+     - benches/blocks/vref_missing_tb.sp in make crossings: no SAE in restore and DONE in every search,
+       at every crossing.
    * - M4
      - search.sp and standby.sp claimed the detector starts tripped but set the armed state, so each run
        made a stray search at t = 0.
@@ -229,6 +236,8 @@ Review of the whole macro at typical
    * - M6
      - The energy split pointed at the latches (5.7 pJ of 10.9 pJ).
      - minor
-     - The latch input pair and tail are half size: 6.0 mV of offset sigma and about 2.4 pJ less a
-       search.
+     - The latch input pair and tail are half size (2.4 pJ less a search on the schematic). The drawn
+       core later added about 3 pJ of wiring and faster, hungrier detector and latch stages; the
+       detector's comparator now runs only while the sources charge, and the second replica row holds
+       its search lines, so the macro stays under 12 pJ.
      - search_energy at tt; latch_offset_sigma.
