@@ -7,10 +7,11 @@ XM2 arm_b ARM VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 
 XM5 sae_b SAE VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XM6 sae_b SAE VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.18 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* tail at a third of a row's width
+* tail at a quarter of a row's width
 * The dummy sees VREF against ground, a larger input than any row, so a weaker tail makes it
-* decide after the slowest row and DONE never marks a flag that is still moving.
-XM9 tail sae_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.65 l=0.18 ad=0.48 as=0.48 pd=4.28 ps=4.28
+* decide after the slowest row and DONE never marks a flag that is still moving. At a third of a
+* row's width it led the last flag by only 16 ps with slow devices at 85 C and light passives.
+XM9 tail sae_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.18 ad=0.348 as=0.348 pd=2.98 ps=2.98
 
 * input pair as in a row, the match-line side held at ground and 10% wider
 * The skew settles the dummy within about a nanosecond even when VREF is missing and both inputs sit

@@ -86,11 +86,152 @@ inputs. Counts, written levels and rail levels bind only when they fail.
 
 <!-- results of make crossings: everything down to the end mark is rewritten by it -->
 
-Made by `python3 tools/crossings.py -j 2 --benches vref_missing` on commit 2b79c6a, with uncommitted changes to oc/crossings.md, tools/crossings.py, run from 2026-12-21 23:07:39 to 2026-12-21 23:09:37 UTC.
+Made by `python3 tools/crossings.py -j 2` on commit 72d822d, run from 2026-12-22 01:54:02 to 2026-12-22 01:57:43 UTC.
 
 | Bench | tt | ss_cold | ss_cold_hv | ff_hot_lv | ss_cold_hv_rclow | ff_cold_hv_rchigh |
 |---|---|---|---|---|---|---|
-| vref_missing | pass, sae_in_restore_v = 0.0001829 | pass, sae_in_restore_v = 3.216e-05 | pass, sae_in_restore_v = 0.0003185 | pass, sae_in_restore_v = 0.000245 | pass, sae_in_restore_v = 0.0003672 | pass, sae_in_restore_v = 0.0004906 |
+| cam_cell | pass, ml_miss = 0.04731 | pass, ml_miss = 0.05774 | pass, ml_miss = 0.04608 | pass, ml_miss = 0.04967 | pass, ml_miss = 0.04608 | pass, ml_miss = 0.033 |
+| sense_latch | pass, miss_input_mv = -169 | pass, miss_input_mv = -175.4 | pass, miss_input_mv = -162.9 | pass, miss_input_mv = -172.6 | pass, miss_input_mv = -174.8 | pass, miss_input_mv = -169.5 |
+| frontend | pass, done_before_rise_ns = 5.209 | pass, done_before_rise_ns = 4.08 | pass, done_before_rise_ns = 5.178 | pass, done_before_rise_ns = 5.257 | pass, done_before_rise_ns = 5.427 | pass, done_before_rise_ns = 5.827 |
+| cam_ctrl | pass, failures = 0 | pass, failures = 0 | pass, failures = 0 | pass, failures = 0 | pass, failures = 0 | pass, failures = 0 |
+| search_mc | pass, done_lead_ns = 0.0804 | pass, delay_ns = 5.819 | pass, done_lead_ns = 0.1215 | pass, done_lead_ns = 0.0304 | pass, done_lead_ns = 0.0331 | pass, done_lead_ns = 0.098 |
+| vref_missing | pass, sae_in_restore_v = 0.0003058 | pass, sae_in_restore_v = 0.0002061 | pass, sae_in_restore_v = 0.0003979 | pass, sae_in_restore_v = 0.0002168 | pass, sae_in_restore_v = 0.0003987 | pass, sae_in_restore_v = 0.0003624 |
+
+### cam_cell
+
+Blocks: cam_cell, bl_driver, sl_driver, wl_driver. Deck benches/blocks/cam_cell_tb.sp.
+
+Commands, with CROSSING for the crossing's name:
+
+```
+tools/spice_run benches/blocks/cam_cell_tb.sp CROSSING
+```
+
+Checks:
+
+- d_after_write1 >= 0.9 x VDD (bench: a 1 is written)
+- d_after_write0 <= 0.1 x VDD (bench: a 0 is written)
+- ml_miss <= 0.2 (bench: one conducting stack holds ML below VREF)
+- ml_match >= 0.4 (bench: a matched ML charges past twice VREF)
+- t_flip_ns >= 0 (bench: the cell flips after its word line)
+
+| Crossing | VDD | Temp | d_after_write1 | d_after_write0 | ml_match | ml_miss | t_flip_ns | Verdict |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.8 | 27 | 1.8 | 1.951e-07 | 1.461 | 0.04731 | 0.1212 | pass |
+| ss_cold | 1.62 | -20 | 1.62 | 1.867e-07 | 1.457 | 0.05774 | 0.2053 | pass |
+| ss_cold_hv | 1.98 | -20 | 1.98 | 2.358e-08 | 1.456 | 0.04608 | 0.122 | pass |
+| ff_hot_lv | 1.62 | 85 | 1.62 | 1.471e-07 | 1.467 | 0.04967 | 0.1192 | pass |
+| ss_cold_hv_rclow | 1.98 | -20 | 1.98 | 2.358e-08 | 1.456 | 0.04608 | 0.122 | pass |
+| ff_cold_hv_rchigh | 1.98 | -20 | 1.98 | -4.223e-09 | 1.456 | 0.033 | 0.07892 | pass |
+
+### sense_latch
+
+Blocks: sense_latch. Deck benches/blocks/sense_latch_tb.sp.
+
+Commands, with CROSSING for the crossing's name:
+
+```
+tools/spice_run benches/blocks/sense_latch_tb.sp CROSSING
+```
+
+Checks:
+
+- errors <= 0 (bench: flags right and held)
+- match_input_mv >= 0 (bench: matched input keeps its sign at the decision)
+- miss_input_mv <= 0 (bench: missed input keeps its sign at the decision)
+- match_a1 >= 0.9 x VDD (bench: latch resolved)
+- hold_a1 >= 0.9 x VDD (bench: latch resolved)
+- match_b2 >= 0.9 x VDD (bench: latch resolved)
+- hold_b2 >= 0.9 x VDD (bench: latch resolved)
+- match_b1 <= 0.1 x VDD (bench: latch resolved)
+- hold_b1 <= 0.1 x VDD (bench: latch resolved)
+- match_a2 <= 0.1 x VDD (bench: latch resolved)
+- hold_a2 <= 0.1 x VDD (bench: latch resolved)
+
+| Crossing | VDD | Temp | errors | delay_ns | regen_ns | match_input_mv | miss_input_mv | kick_mv | supply_ua | Verdict |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.8 | 27 | 0 | 0.4717 | 0.2306 | 445 | -169 | -16.3 | 8.157 | pass |
+| ss_cold | 1.62 | -20 | 0 | 0.6967 | 0.3867 | 375.6 | -175.4 | -33.42 | 6.604 | pass |
+| ss_cold_hv | 1.98 | -20 | 0 | 0.4469 | 0.2135 | 373.2 | -162.9 | -9.11 | 8.925 | pass |
+| ff_hot_lv | 1.62 | 85 | 0 | 0.4953 | 0.2429 | 535.3 | -172.6 | -22.24 | 7.511 | pass |
+| ss_cold_hv_rclow | 1.98 | -20 | 0 | 0.4397 | 0.2138 | 523.1 | -174.8 | -20.9 | 8.785 | pass |
+| ff_cold_hv_rchigh | 1.98 | -20 | 0 | 0.3398 | 0.1653 | 376.2 | -169.5 | -2.147 | 9.039 | pass |
+
+### frontend
+
+Blocks: bias_gen, row_source, replica_source, trip_detector, with sense_status on the sense line. Deck benches/blocks/frontend_tb.sp.
+
+Commands, with CROSSING for the crossing's name:
+
+```
+tools/spice_run benches/blocks/frontend_tb.sp CROSSING
+```
+
+Checks:
+
+- ml_margin_at_trip_mv >= 80 (spec: match-line margin at least 80 mV)
+- done_before_rise_ns >= 0 (bench: status latched before the rising edge)
+- ml_reset_mv <= 20 (bench: ML reset below a tenth of VREF)
+
+| Crossing | VDD | Temp | replica_cross_ns | detector_delay_ns | trip_after_clk_ns | done_before_rise_ns | ml_margin_at_trip_mv | ml_reset_mv | row_current_ua | row_current_at_1v1_ua | vbc_wake_ns | standby_na | Verdict |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.8 | 27 | 2.765 | 0.8576 | 3.622 | 5.209 | 523.1 | 0.06006 | 13.47 | 13.16 | 6.352 | 284 | pass |
+| ss_cold | 1.62 | -20 | 3.042 | 0.9987 | 4.04 | 4.08 | 524.4 | 0.07025 | 12.75 | 12.65 | 7.248 | 254.6 | pass |
+| ss_cold_hv | 1.98 | -20 | 2.772 | 0.8747 | 3.646 | 5.178 | 525.5 | 0.05228 | 14.2 | 14.16 | 6.972 | 264.2 | pass |
+| ff_hot_lv | 1.62 | 85 | 2.752 | 0.8289 | 3.581 | 5.257 | 515.2 | 0.06843 | 12.53 | 11.78 | 5.705 | 734.5 | pass |
+| ss_cold_hv_rclow | 1.98 | -20 | 2.672 | 0.8628 | 3.535 | 5.427 | 534.4 | 0.05128 | 14.09 | 14 | 6.486 | 268 | pass |
+| ff_cold_hv_rchigh | 1.98 | -20 | 2.58 | 0.7032 | 3.283 | 5.827 | 509.5 | 0.03563 | 14.86 | 14.06 | 6.286 | 237.6 | pass |
+
+### cam_ctrl
+
+Blocks: cam_ctrl through d_cosim. Deck benches/blocks/cam_ctrl_tb.sp.
+
+Commands, with CROSSING for the crossing's name:
+
+```
+tools/spice_run benches/blocks/cam_ctrl_tb.sp CROSSING
+```
+
+Checks:
+
+- failures <= 0 (bench: word lines, bit-line data, FORCED, ADDR and HIT)
+
+| Crossing | VDD | Temp | failures | wl6_rise_ns | wl5_fall_ns | bld_rise_ns | Verdict |
+|---|---|---|---|---|---|---|---|
+| tt | 1.8 | 27 | 0 | 0.258 | 0.258 | 0.258 | pass |
+| ss_cold | 1.62 | -20 | 0 | 0.258 | 0.2616 | 0.258 | pass |
+| ss_cold_hv | 1.98 | -20 | 0 | 0.258 | 0.258 | 0.258 | pass |
+| ff_hot_lv | 1.62 | 85 | 0 | 0.258 | 0.2616 | 0.258 | pass |
+| ss_cold_hv_rclow | 1.98 | -20 | 0 | 0.258 | 0.258 | 0.258 | pass |
+| ff_cold_hv_rchigh | 1.98 | -20 | 0 | 0.258 | 0.258 | 0.258 | pass |
+
+### search_mc
+
+Blocks: sl_driver, bl_driver, wl_driver, ctl_driver, sense_status, replica row, in the whole macro. Deck benches/search_mc.sp.
+
+Commands, with CROSSING for the crossing's name:
+
+```
+tools/spice_run benches/search_mc.sp CROSSING
+SIGNOFF_VDD=<supply of the crossing> python3 benches/measure.py search --cases tests/cases/search_mc_cycles.txt --dir build/run/search_mc-CROSSING
+```
+
+Checks:
+
+- delay_ns <= 6 (spec: search delay at most 6 ns)
+- margin_mv >= 80 (spec: match-line margin at least 80 mV)
+- errors <= 0 (spec: flags, FORCED, ADDR and HIT right)
+- done_lead_ns >= 0 (project row: status rises after the last flag)
+- kick_mv >= 0 (bench: latch input keeps its sign after the kick)
+
+| Crossing | VDD | Temp | delay_ns | margin_mv | kick_mv | done_lead_ns | errors | checks | Verdict |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.8 | 27 | 4.779 | 732.7 | 105 | 0.0804 | 0 | 22 | pass |
+| ss_cold | 1.62 | -20 | 5.819 | 750.4 | 97.18 | 0.2236 | 0 | 22 | pass |
+| ss_cold_hv | 1.98 | -20 | 4.726 | 709.7 | 103.7 | 0.1215 | 0 | 22 | pass |
+| ff_hot_lv | 1.62 | 85 | 4.811 | 767.5 | 105 | 0.0304 | 0 | 22 | pass |
+| ss_cold_hv_rclow | 1.98 | -20 | 4.622 | 756.1 | 108 | 0.0331 | 0 | 22 | pass |
+| ff_cold_hv_rchigh | 1.98 | -20 | 3.889 | 669.6 | 123.1 | 0.098 | 0 | 22 | pass |
 
 ### vref_missing
 
@@ -109,12 +250,29 @@ Checks:
 
 | Crossing | VDD | Temp | sae_in_restore_v | done_lowest_v | Verdict |
 |---|---|---|---|---|---|
-| tt | 1.8 | 27 | 0.0001829 | 1.8 | pass |
-| ss_cold | 1.62 | -20 | 3.216e-05 | 1.62 | pass |
-| ss_cold_hv | 1.98 | -20 | 0.0003185 | 1.98 | pass |
-| ff_hot_lv | 1.62 | 85 | 0.000245 | 1.62 | pass |
-| ss_cold_hv_rclow | 1.98 | -20 | 0.0003672 | 1.98 | pass |
-| ff_cold_hv_rchigh | 1.98 | -20 | 0.0004906 | 1.98 | pass |
+| tt | 1.8 | 27 | 0.0003058 | 1.8 | pass |
+| ss_cold | 1.62 | -20 | 0.0002061 | 1.62 | pass |
+| ss_cold_hv | 1.98 | -20 | 0.0003979 | 1.98 | pass |
+| ff_hot_lv | 1.62 | 85 | 0.0002168 | 1.62 | pass |
+| ss_cold_hv_rclow | 1.98 | -20 | 0.0003987 | 1.98 | pass |
+| ff_cold_hv_rchigh | 1.98 | -20 | 0.0003624 | 1.98 | pass |
+
+### Temperature and supply of the passive pairings
+
+Bench search_mc at each temperature and supply of the pairing; the first row of each is the crossing.
+
+| Pairing | Run | VDD | Temp | delay_ns | margin_mv | kick_mv | done_lead_ns | errors | checks | Verdict |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_hv_rclow | ss_cold_hv_rclow | 1.98 | -20 | 4.622 | 756.1 | 108 | 0.0331 | 0 | 22 | pass |
+| ss_cold_hv_rclow | ss/-20/1.62/0.87/low | 1.62 | -20 | 5.767 | 841.4 | 102.8 | 0.0687 | 0 | 22 | pass |
+| ss_cold_hv_rclow | ss/85/1.62/0.87/low | 1.62 | 85 | 5.889 | 825.6 | 61.02 | -0.016 | 0 | 22 | FAIL |
+| ss_cold_hv_rclow | ss/85/1.98/0.87/low | 1.98 | 85 | 4.928 | 776.4 | 77.82 | 0.0178 | 0 | 22 | pass |
+| ff_cold_hv_rchigh | ff_cold_hv_rchigh | 1.98 | -20 | 3.889 | 669.6 | 123.1 | 0.098 | 0 | 22 | pass |
+| ff_cold_hv_rchigh | ff/85/1.98/1.14/high | 1.98 | 85 | 4.141 | 687.6 | 104.2 | 0.1081 | 0 | 22 | pass |
+| ff_cold_hv_rchigh | ff/85/1.62/1.14/high | 1.62 | 85 | 4.903 | 707.1 | 103.8 | 0.139 | 0 | 22 | pass |
+| ff_cold_hv_rchigh | ff/-20/1.62/1.14/high | 1.62 | -20 | 4.709 | 682.8 | 124.6 | 0.1672 | 0 | 22 | pass |
+
+- ss/85/1.62/0.87/low failed: done_lead_ns >= 0
 
 <!-- end of the results of make crossings -->
 

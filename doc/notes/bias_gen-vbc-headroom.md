@@ -1,4 +1,4 @@
-# Bias generator: VBC sank to 0.14 V at ss_cold
+# Bias generator: VBC sank to 0.14 V at ss_cold, then woke too slowly at one IBIAS
 
 ## Symptom
 
@@ -7,13 +7,20 @@ had 0.12 V across it, deep in triode. The rows still got 9.6 uA, so no bench fai
 
 ## Cause
 
-The VBC branch carried twice IBIAS through a self-cascode whose top device is only 0.42 um wide. At
-ss_cold the pfet stack needs most of the 1.62 V supply to carry 20 uA, so its gate falls almost to
-ground and leaves nothing for the sink below it.
+The VBC branch carried twice IBIAS through a self-cascode whose top device was only 0.42 um wide. At
+ss_cold the pfet stack needed most of the 1.62 V supply to carry 20 uA, so its gate fell almost to
+ground and left nothing for the sink below it.
+
+## First fix, and what it broke
+
+The branch first went down to one IBIAS: VBC sat at 0.30 V at ss_cold, 0.60 V at tt and 0.94 V at
+ff_hot. With the wider source units and the drawn core's wire on VBC (about 35 fF), the function bench
+then failed its first search at ss_cold: it starts from a stopped clock with VBP and VBC at the rail, and
+10 uA could not bring VBC down within the first restore phase, so that search was forced and read row 0
+as a miss.
 
 ## Fix
 
-The branch carries one IBIAS. VBC is 0.30 V at ss_cold, 0.60 V at tt and 0.94 V at ff_hot, the sink
-is saturated, and the source units keep 0.17 V (fs_cold) to 0.25 V (ff_hot) of drain with the six-unit
-bias diode. A wider top device was tried too: VBC rose to 0.40 V but the units' drain fell to 0.13 V.
-These are DC runs of bias_gen with one row source at 0.5 V of match line, at each corner.
+The branch is back at twice IBIAS, with the top device at 0.84 um. DC runs give VBC 0.27 V at ss_cold
+with the sink saturated and 0.24 V of drain left to the source units, and the function bench reads every
+search right at every corner. The second 10 uA costs about 0.26 pJ a search.

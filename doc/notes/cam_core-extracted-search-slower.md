@@ -23,3 +23,11 @@ current, its S to SAE gates are wider, and the latch's set and reset devices are
 The status dummy carries the wire of the drawn latch as estimated loads. The extracted macro now searches
 in about 5.5 ns at ss_cold. A larger latch tail, wider regenerative pfets, a second SAE buffer and a NOR
 output stage were each tried and gave under 0.1 ns; the NOR stage also broke the latch's mirrored routing.
+
+## Mismatch of the slowest decision
+
+The project's row on the one-search deck (mean plus 3 sigma over 10 samples at ss_cold, at most 6 ns)
+gave 4.65 ns on the schematic. On the extracted core it gave 6.03 ns after the detector was redrawn,
+5.91 ns with source units at 1.3 times the diode's, 6.09 ns once the control-line buffers went back to
+their first size for energy, and 5.95 ns with a second SAE buffer, which put the energy at 12.02 pJ. The
+shipped trade keeps the locked search delay and energy rows, and this row stays open in signoff/pending.
