@@ -41,34 +41,44 @@ ADDR and HIT of that edge as invalid.
 
 ## Results
 
-Every figure below comes from the schematic (transistors, no layout yet) with estimated wire loads,
-the controller co-simulated in Icarus through ngspice's d_cosim.
+The macro's figures come from the extracted core (Magic, capacitance only) inside the schematic array,
+the controller co-simulated in Icarus through ngspice's d_cosim, except where the table says schematic.
+They are from `signoff run signoff/cam.toml` and `signoff run signoff/cam_core.toml` as `make check` runs
+them (build/signoff/cam/report.json and build/signoff/cam_core/report.json), on the tree that this README
+describes.
 
 | Row | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
-| Function: wrong flags, address and hit bits, 1406 checks a run | 0 | 0 | tt | schematic |
-| Function at every corner | 0 | 0 | all five | schematic |
-| Search delay, search-line edge to last flag | 6 ns or less | 4.77 ns | ss_cold (worst) | schematic |
-| Search delay, stretch | 4 ns or less | 4.77 ns, not met | ss_cold | schematic |
-| Matched minus single-miss ML at the sense | 80 mV or more | 526 mV | fs_cold (worst) | schematic |
-| Latch offset sigma, untrimmed | 10 mV or less | 5.1 mV | tt, 30 samples | schematic |
-| Energy per search, analog supply | 12 pJ or less | 10.9 pJ | tt, 50 MHz | schematic |
-| Energy per search, stretch | 6 pJ or less | 10.9 pJ, not met | tt | schematic |
-| Standby current, clock stopped | 10 uA or less | 0.19 uA | ff_hot | schematic |
+| Function: wrong flags, address and hit bits, 1406 checks a run | 0 | 0 | tt | extracted core |
+| Function at every corner | 0 | 0 | all five | extracted core |
+| Search delay, search-line edge to last flag | 6 ns or less | 5.90 ns | ss_cold (worst) | extracted core |
+| Search delay, stretch | 4 ns or less | 5.90 ns, not met | ss_cold | extracted core |
+| Matched minus single-miss ML at the sense | 80 mV or more | 517 mV | ff_hot (worst) | extracted core |
+| Latch offset sigma, untrimmed, 30 samples | 10 mV or less | 6.8 mV (mean +6.1 mV) | tt | schematic latch on a real row |
+| Core latch offset sigma, 30 samples | 10 mV or less | 12.4 mV, not met | ff_hot (worst) | extracted core |
+| Energy per search, analog supply | 12 pJ or less | 11.8 pJ | tt, 50 MHz | extracted core |
+| Energy per search, stretch | 6 pJ or less | 11.8 pJ, not met | tt | extracted core |
+| Standby current, clock stopped | 10 uA or less | 0.29 uA | ff_hot | extracted core |
 | Model delay against transistors | within 15% | none, the model is not built | | |
 
-These figures come from `signoff run signoff/cam.toml` (build/signoff/cam/report.json), which runs the
-decks in benches/ at every corner of the row. The search bench at each corner, run with
-`tools/spice_run benches/search.sp CORNER` on the same decks and models, gives the following, with the
-latch input after the kick printed for the record:
+Rows of the project's own, on the same runs:
 
-| Corner | tt | ss_cold | ff_hot | sf_hot | fs_cold |
-|---|---|---|---|---|---|
-| Search delay (ns) | 4.28 | 4.77 | 3.99 | 4.60 | 4.43 |
-| ML margin at the sense (mV) | 582 | 549 | 625 | 641 | 526 |
-| Latch input after the kick (mV) | 167 | 134 | 245 | 138 | 142 |
+| Row | Limit | Figure | Corner |
+|---|---|---|---|
+| Every flag, FORCED, ADDR and HIT of the search bench, forced sense reads its match lines | 0 | 0 | all five |
+| DONE after the last MATCH edge | 0 ns or more | 0.03 ns (ff_hot) to 0.22 ns | all five |
+| Slowest decision, mean plus 3 sigma, 10 samples | 6 ns or less | 6.67 ns, not met | ss_cold |
+| Its margin, mean minus 3 sigma | 80 mV or more | 504 mV | ss_cold |
+| Searches after a gated IBIAS source, right or flagged | 0 wrong | 0, the first 2 flagged | all five |
+| Slowest decision with slow devices at 85 C | 6 ns or less | 5.97 ns | ss, 85 C |
 
-Rows without a figure, and parts not built yet, are listed with their reasons in signoff/pending.
+The core is drawn by layout/cam_core.tcl: 136.7 um x 73.1 um, DRC clean in the kit's KLayout deck and in
+Magic's full rules, and LVS clean against spice/cam_core.spice and its blocks (doc/cam_core_layout.md). The
+wake-up after a gated IBIAS source takes 2 cycles at every corner, and those two searches are flagged by
+FORCED; with the source on, the bias input draws 9.97 uA from the IBIAS pin in standby (ff_hot), which the
+standby row, read on VDDA, does not count. The sense latch's input-referred noise is an estimate from
+.noise (benches/blocks/latch_noise_tb.sp), 1.1 mV rms at tt and 1.4 mV at ss_cold, beside 6.8 mV of
+offset sigma. Rows not met, with their attempts, and parts not built yet stand in signoff/pending.
 
 ## Pins
 

@@ -9,8 +9,8 @@ layout/core_bias.tcl, which the script sources.
 
 ![cam_core](cam_core_layout.png)
 
-The picture was made by `make layout-png` from the layout that layout/cam_core.tcl draws at commit
-d0103e5 (135.9 um x 70.6 um).
+The picture was made by `make layout-png` from the layout that layout/cam_core.tcl draws with the circuit
+of this tree (136.7 um x 73.1 um).
 
 ## Floorplan
 
@@ -75,13 +75,15 @@ VSS is a single net, which also taps the substrate in every nfet's guard ring.
 
 ## Results
 
-From `signoff run signoff/cam_core.toml` on the extracted core, parasitic capacitance only.
+From `signoff run signoff/cam_core.toml` on the extracted core, parasitic capacitance only. The first
+table is the current circuit; the offset table below it was measured on the latch as first mirrored,
+before its regenerative nfets grew to 0.72 um2 and before the bias cell gained its second VBC sink.
 
 | Check | Result |
 |---|---|
 | DRC, the kit's KLayout deck and Magic's full rules | no errors |
 | LVS against spice/cam_core.spice and its blocks | match |
-| Area | 9590 um2 (135.9 um x 70.6 um) |
+| Area | 9992 um2 (136.7 um x 73.1 um) |
 | Planted fault (reference capacitor's via left out) | caught by LVS |
 
 | Corner | Offset sigma, row 0 (limit 10 mV) | Mean offset, row 0 | Sigma, row 1 | Mean, row 1 |
@@ -93,6 +95,9 @@ From `signoff run signoff/cam_core.toml` on the extracted core, parasitic capaci
 The sign-off row holds row 0 only. Each figure comes from 30 fixed seeds, and a sigma of 30 samples
 spreads by about 13 % on its own. Another 60 seeds at ff_hot gave 9.66 mV for row 0 and 10.33 mV for row 1,
 so the true sigma at ff_hot is close to the limit. The note on the offset sigma's draws has the details.
+With the current circuit the run gives 10.9 mV (tt), 8.9 mV (ss_cold) and 12.4 mV (ff_hot) for row 0, over
+the limit at two corners; the row stands open in signoff/pending, and the note on the latch's offset and
+the energy limit gives the attempts.
 
 Wire capacitance of the core's nets from the extraction, and the devices' own capacitance at the bench's
 reset point (arm and sense low, latch tail off), from the kit's models at tt:
