@@ -336,8 +336,9 @@ def source_state(doc):
     """The commit, and the files that differ from it other than the document itself."""
     def git(*words):
         run = subprocess.run(["git", *words], cwd=ROOT, capture_output=True, text=True)
-        return run.stdout.strip() if run.returncode == 0 else None
-    commit = git("rev-parse", "--short", "HEAD") or "unknown"
+        return run.stdout if run.returncode == 0 else None
+    commit = (git("rev-parse", "--short", "HEAD") or "unknown").strip()
+    # porcelain lines are two status letters, a space and the path; a leading space is a status letter
     changed = [line[3:] for line in (git("status", "--porcelain", "--untracked-files=no") or "").splitlines()
                if line[3:] != doc]
     return f"commit {commit}" + (f", with uncommitted changes to {', '.join(changed)}" if changed else "")

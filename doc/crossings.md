@@ -86,16 +86,16 @@ inputs. Counts, written levels and rail levels bind only when they fail.
 
 <!-- results of make crossings: everything down to the end mark is rewritten by it -->
 
-Made by `python3 tools/crossings.py -j 2` on commit 72d822d, run from 2026-12-22 01:54:02 to 2026-12-22 01:57:43 UTC.
+Made by `python3 tools/crossings.py -j 2` on commit 430fdd2, with uncommitted changes to ignoff/pending, run from 2026-12-22 02:02:14 to 2026-12-22 02:05:49 UTC.
 
 | Bench | tt | ss_cold | ss_cold_hv | ff_hot_lv | ss_cold_hv_rclow | ff_cold_hv_rchigh |
 |---|---|---|---|---|---|---|
 | cam_cell | pass, ml_miss = 0.04731 | pass, ml_miss = 0.05774 | pass, ml_miss = 0.04608 | pass, ml_miss = 0.04967 | pass, ml_miss = 0.04608 | pass, ml_miss = 0.033 |
 | sense_latch | pass, miss_input_mv = -169 | pass, miss_input_mv = -175.4 | pass, miss_input_mv = -162.9 | pass, miss_input_mv = -172.6 | pass, miss_input_mv = -174.8 | pass, miss_input_mv = -169.5 |
-| frontend | pass, done_before_rise_ns = 5.209 | pass, done_before_rise_ns = 4.08 | pass, done_before_rise_ns = 5.178 | pass, done_before_rise_ns = 5.257 | pass, done_before_rise_ns = 5.427 | pass, done_before_rise_ns = 5.827 |
+| frontend | pass, done_before_rise_ns = 5.069 | pass, done_before_rise_ns = 3.849 | pass, done_before_rise_ns = 5.033 | pass, done_before_rise_ns = 5.123 | pass, done_before_rise_ns = 5.298 | pass, done_before_rise_ns = 5.728 |
 | cam_ctrl | pass, failures = 0 | pass, failures = 0 | pass, failures = 0 | pass, failures = 0 | pass, failures = 0 | pass, failures = 0 |
-| search_mc | pass, done_lead_ns = 0.0804 | pass, delay_ns = 5.819 | pass, done_lead_ns = 0.1215 | pass, done_lead_ns = 0.0304 | pass, done_lead_ns = 0.0331 | pass, done_lead_ns = 0.098 |
-| vref_missing | pass, sae_in_restore_v = 0.0003058 | pass, sae_in_restore_v = 0.0002061 | pass, sae_in_restore_v = 0.0003979 | pass, sae_in_restore_v = 0.0002168 | pass, sae_in_restore_v = 0.0003987 | pass, sae_in_restore_v = 0.0003624 |
+| search_mc | pass, delay_ns = 4.779 | pass, delay_ns = 5.819 | pass, delay_ns = 4.723 | pass, done_lead_ns = 0.1633 | pass, done_lead_ns = 0.1587 | pass, done_lead_ns = 0.2046 |
+| vref_missing | pass, sae_in_restore_v = 0.0003051 | pass, sae_in_restore_v = 0.000203 | pass, sae_in_restore_v = 0.0003794 | pass, sae_in_restore_v = 0.000217 | pass, sae_in_restore_v = 0.000398 | pass, sae_in_restore_v = 0.0003614 |
 
 ### cam_cell
 
@@ -175,12 +175,12 @@ Checks:
 
 | Crossing | VDD | Temp | replica_cross_ns | detector_delay_ns | trip_after_clk_ns | done_before_rise_ns | ml_margin_at_trip_mv | ml_reset_mv | row_current_ua | row_current_at_1v1_ua | vbc_wake_ns | standby_na | Verdict |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.8 | 27 | 2.765 | 0.8576 | 3.622 | 5.209 | 523.1 | 0.06006 | 13.47 | 13.16 | 6.352 | 284 | pass |
-| ss_cold | 1.62 | -20 | 3.042 | 0.9987 | 4.04 | 4.08 | 524.4 | 0.07025 | 12.75 | 12.65 | 7.248 | 254.6 | pass |
-| ss_cold_hv | 1.98 | -20 | 2.772 | 0.8747 | 3.646 | 5.178 | 525.5 | 0.05228 | 14.2 | 14.16 | 6.972 | 264.2 | pass |
-| ff_hot_lv | 1.62 | 85 | 2.752 | 0.8289 | 3.581 | 5.257 | 515.2 | 0.06843 | 12.53 | 11.78 | 5.705 | 734.5 | pass |
-| ss_cold_hv_rclow | 1.98 | -20 | 2.672 | 0.8628 | 3.535 | 5.427 | 534.4 | 0.05128 | 14.09 | 14 | 6.486 | 268 | pass |
-| ff_cold_hv_rchigh | 1.98 | -20 | 2.58 | 0.7032 | 3.283 | 5.827 | 509.5 | 0.03563 | 14.86 | 14.06 | 6.286 | 237.6 | pass |
+| tt | 1.8 | 27 | 2.765 | 0.8576 | 3.622 | 5.069 | 523.1 | 0.06006 | 13.47 | 13.16 | 6.352 | 284 | pass |
+| ss_cold | 1.62 | -20 | 3.042 | 0.9987 | 4.04 | 3.849 | 524.4 | 0.07025 | 12.75 | 12.65 | 7.248 | 254.6 | pass |
+| ss_cold_hv | 1.98 | -20 | 2.772 | 0.8747 | 3.646 | 5.033 | 525.5 | 0.05228 | 14.2 | 14.16 | 6.972 | 264.2 | pass |
+| ff_hot_lv | 1.62 | 85 | 2.752 | 0.8289 | 3.581 | 5.123 | 515.2 | 0.06843 | 12.53 | 11.78 | 5.705 | 734.5 | pass |
+| ss_cold_hv_rclow | 1.98 | -20 | 2.672 | 0.8628 | 3.535 | 5.298 | 534.3 | 0.05129 | 14.09 | 14 | 6.486 | 268.1 | pass |
+| ff_cold_hv_rchigh | 1.98 | -20 | 2.58 | 0.7032 | 3.283 | 5.728 | 509.5 | 0.03563 | 14.86 | 14.06 | 6.286 | 237.6 | pass |
 
 ### cam_ctrl
 
@@ -226,12 +226,12 @@ Checks:
 
 | Crossing | VDD | Temp | delay_ns | margin_mv | kick_mv | done_lead_ns | errors | checks | Verdict |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 1.8 | 27 | 4.779 | 732.7 | 105 | 0.0804 | 0 | 22 | pass |
-| ss_cold | 1.62 | -20 | 5.819 | 750.4 | 97.18 | 0.2236 | 0 | 22 | pass |
-| ss_cold_hv | 1.98 | -20 | 4.726 | 709.7 | 103.7 | 0.1215 | 0 | 22 | pass |
-| ff_hot_lv | 1.62 | 85 | 4.811 | 767.5 | 105 | 0.0304 | 0 | 22 | pass |
-| ss_cold_hv_rclow | 1.98 | -20 | 4.622 | 756.1 | 108 | 0.0331 | 0 | 22 | pass |
-| ff_cold_hv_rchigh | 1.98 | -20 | 3.889 | 669.6 | 123.1 | 0.098 | 0 | 22 | pass |
+| tt | 1.8 | 27 | 4.779 | 732.7 | 104.8 | 0.2198 | 0 | 22 | pass |
+| ss_cold | 1.62 | -20 | 5.819 | 750.4 | 97.18 | 0.454 | 0 | 22 | pass |
+| ss_cold_hv | 1.98 | -20 | 4.723 | 709.7 | 103.6 | 0.2713 | 0 | 22 | pass |
+| ff_hot_lv | 1.62 | 85 | 4.811 | 767.5 | 104.9 | 0.1633 | 0 | 22 | pass |
+| ss_cold_hv_rclow | 1.98 | -20 | 4.624 | 756.1 | 108 | 0.1587 | 0 | 22 | pass |
+| ff_cold_hv_rchigh | 1.98 | -20 | 3.88 | 669.6 | 123 | 0.2046 | 0 | 22 | pass |
 
 ### vref_missing
 
@@ -250,12 +250,12 @@ Checks:
 
 | Crossing | VDD | Temp | sae_in_restore_v | done_lowest_v | Verdict |
 |---|---|---|---|---|---|
-| tt | 1.8 | 27 | 0.0003058 | 1.8 | pass |
-| ss_cold | 1.62 | -20 | 0.0002061 | 1.62 | pass |
-| ss_cold_hv | 1.98 | -20 | 0.0003979 | 1.98 | pass |
-| ff_hot_lv | 1.62 | 85 | 0.0002168 | 1.62 | pass |
-| ss_cold_hv_rclow | 1.98 | -20 | 0.0003987 | 1.98 | pass |
-| ff_cold_hv_rchigh | 1.98 | -20 | 0.0003624 | 1.98 | pass |
+| tt | 1.8 | 27 | 0.0003051 | 1.8 | pass |
+| ss_cold | 1.62 | -20 | 0.000203 | 1.62 | pass |
+| ss_cold_hv | 1.98 | -20 | 0.0003794 | 1.98 | pass |
+| ff_hot_lv | 1.62 | 85 | 0.000217 | 1.62 | pass |
+| ss_cold_hv_rclow | 1.98 | -20 | 0.000398 | 1.98 | pass |
+| ff_cold_hv_rchigh | 1.98 | -20 | 0.0003614 | 1.98 | pass |
 
 ### Temperature and supply of the passive pairings
 
@@ -263,16 +263,15 @@ Bench search_mc at each temperature and supply of the pairing; the first row of 
 
 | Pairing | Run | VDD | Temp | delay_ns | margin_mv | kick_mv | done_lead_ns | errors | checks | Verdict |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold_hv_rclow | ss_cold_hv_rclow | 1.98 | -20 | 4.622 | 756.1 | 108 | 0.0331 | 0 | 22 | pass |
-| ss_cold_hv_rclow | ss/-20/1.62/0.87/low | 1.62 | -20 | 5.767 | 841.4 | 102.8 | 0.0687 | 0 | 22 | pass |
-| ss_cold_hv_rclow | ss/85/1.62/0.87/low | 1.62 | 85 | 5.889 | 825.6 | 61.02 | -0.016 | 0 | 22 | FAIL |
-| ss_cold_hv_rclow | ss/85/1.98/0.87/low | 1.98 | 85 | 4.928 | 776.4 | 77.82 | 0.0178 | 0 | 22 | pass |
-| ff_cold_hv_rchigh | ff_cold_hv_rchigh | 1.98 | -20 | 3.889 | 669.6 | 123.1 | 0.098 | 0 | 22 | pass |
-| ff_cold_hv_rchigh | ff/85/1.98/1.14/high | 1.98 | 85 | 4.141 | 687.6 | 104.2 | 0.1081 | 0 | 22 | pass |
-| ff_cold_hv_rchigh | ff/85/1.62/1.14/high | 1.62 | 85 | 4.903 | 707.1 | 103.8 | 0.139 | 0 | 22 | pass |
-| ff_cold_hv_rchigh | ff/-20/1.62/1.14/high | 1.62 | -20 | 4.709 | 682.8 | 124.6 | 0.1672 | 0 | 22 | pass |
+| ss_cold_hv_rclow | ss_cold_hv_rclow | 1.98 | -20 | 4.624 | 756.1 | 108 | 0.1587 | 0 | 22 | pass |
+| ss_cold_hv_rclow | ss/-20/1.62/0.87/low | 1.62 | -20 | 5.767 | 841.4 | 102.8 | 0.2749 | 0 | 22 | pass |
+| ss_cold_hv_rclow | ss/85/1.62/0.87/low | 1.62 | 85 | 5.889 | 825.6 | 61.02 | 0.1832 | 0 | 22 | pass |
+| ss_cold_hv_rclow | ss/85/1.98/0.87/low | 1.98 | 85 | 4.929 | 776.4 | 77.89 | 0.1484 | 0 | 22 | pass |
+| ff_cold_hv_rchigh | ff_cold_hv_rchigh | 1.98 | -20 | 3.88 | 669.6 | 123 | 0.2046 | 0 | 22 | pass |
+| ff_cold_hv_rchigh | ff/85/1.98/1.14/high | 1.98 | 85 | 4.141 | 687.6 | 104.1 | 0.2109 | 0 | 22 | pass |
+| ff_cold_hv_rchigh | ff/85/1.62/1.14/high | 1.62 | 85 | 4.902 | 707.1 | 103.7 | 0.2895 | 0 | 22 | pass |
+| ff_cold_hv_rchigh | ff/-20/1.62/1.14/high | 1.62 | -20 | 4.708 | 682.8 | 124.6 | 0.3136 | 0 | 22 | pass |
 
-- ss/85/1.62/0.87/low failed: done_lead_ns >= 0
 
 <!-- end of the results of make crossings -->
 
