@@ -23,7 +23,7 @@ kit's passive corner, which also sets the MIM capacitors.
 | ss_cold | ss | -20 C | 1.62 V | 1.14 | high | Slow and cold at the low supply, the same as the sign-off corner ss_cold |
 | ss_cold_hv | ss | -20 C | 1.98 V | 1.14 | high | Slow and cold at the high supply |
 | ff_hot_lv | ff | 85 C | 1.62 V | 0.87 | low | Fast and hot at the low supply |
-| ss_cold_hv_rclow | ss | -20 C | 1.98 V | 0.87 | low | Slow devices with light passives, where the status lead over the last flag is smallest (0.079 ns against 0.107 to 0.130 ns) |
+| ss_cold_hv_rclow | ss | -20 C | 1.98 V | 0.87 | low | Slow devices with light passives, where the status lead over the last flag was smallest when the crossings were chosen (0.079 ns against 0.107 to 0.130 ns, schematic core) |
 | ff_cold_hv_rchigh | ff | -20 C | 1.98 V | 1.14 | high | Fast devices with heavy passives, where the status lead and the match-line margin are smallest (0.075 ns and 616 mV) |
 
 For the two pairings of passives against devices we ran the one-search bench of the whole macro at
@@ -86,7 +86,7 @@ inputs. Counts, written levels and rail levels bind only when they fail.
 
 <!-- results of make crossings: everything down to the end mark is rewritten by it -->
 
-Made by `python3 tools/crossings.py -j 2` on commit 430fdd2, with uncommitted changes to ignoff/pending, run from 2026-12-22 02:02:14 to 2026-12-22 02:05:49 UTC.
+Made by `python3 tools/crossings.py -j 2` on commit a8df69e, run from 2026-12-22 02:06:25 to 2026-12-22 02:09:56 UTC.
 
 | Bench | tt | ss_cold | ss_cold_hv | ff_hot_lv | ss_cold_hv_rclow | ff_cold_hv_rchigh |
 |---|---|---|---|---|---|---|
@@ -277,41 +277,23 @@ Bench search_mc at each temperature and supply of the pairing; the first row of 
 
 ## Failures
 
-None of the 36 runs recorded above (commit b69dc3c, 2026-12-21) failed. Every bench simulated at
-every crossing, printed all its figures without an error or a failed measure, and met every check.
-This section and the next were written for that run.
+None of the 42 runs recorded above failed. The run before it, on commit 72d822d, failed one: with slow
+devices at 85 C, 1.62 V and light passives, the status dummy rose 16 ps before the last flag of the
+one search (done_lead_ns = -0.016). The dummy's tail went from a third to a quarter of a row's width,
+which gives 0.18 ns at that point, and the case is now a row of the project's own
+(status_after_flags_slow_hot, the one search at ss_cold's devices and passives at 85 C).
 
 ## Observations
 
-These were read from the runs above and from two more, named below. None of them breaks a limit.
+These were read from the runs above. None of them breaks a limit.
 
-The status lead is the binding figure of the whole-macro bench at every crossing, from 0.075 ns at
-ff_cold_hv_rchigh to 0.134 ns at ss_cold. It is checked on nominal devices only, so we suggest that
-the one-search bench's mismatch samples also report it at ff_cold_hv_rchigh.
+With slow devices the macro is slower at 85 C than at -20 C: 5.89 ns against 5.77 ns with light
+passives at 1.62 V. The sign-off corners have no slow device at 85 C, so the project keeps a row of its
+own there (search_slow_hot, 5.97 ns against 6 ns with heavy passives).
 
-With slow devices the macro is slower at 85 C than at -20 C. With light passives the one search takes
-4.19 ns at 85 C and 1.62 V (the last table of the results), against 3.89 ns at -20 C. We also ran the
-whole macro and the front end once with heavy passives, on commit b69dc3c on 2026-12-21 at 23:02 UTC.
+The status lead is now at least 0.15 ns at every point, against 0.03 ns before the dummy's tail was cut.
+The mismatch samples of the one search hold it too (status_after_flags_mismatch).
 
-```
-tools/spice_run benches/search_mc.sp ss/85/1.62/1.14/high
-SIGNOFF_VDD=1.62 python3 benches/measure.py search --cases tests/cases/search_mc_cycles.txt --dir build/run/search_mc-ss_85_1.62_1.14_high
-tools/spice_run benches/blocks/frontend_tb.sp ss/85/1.62/1.14/high
-```
-
-| Figure | ss at 85 C, 1.62 V, heavy passives | ss_cold |
-|---|---|---|
-| Search delay (ns) | 4.24 | 3.90 |
-| Sense after the falling edge (ns) | 4.01 | 3.68 |
-| Matched ML at the sense (V) | 0.788 | 0.714 |
-| Single-miss ML at the sense (V) | 0.112 | 0.077 |
-| Latch input after the kick (mV) | 88 | 123 |
-| Front end: detector delay (ns) | 1.19 | 1.11 |
-| Front end: row current (uA) | 11.8 | 12.0 |
-
-The sense comes 0.32 ns later while the rows charge at nearly the same rate, so the matched line is
-higher at the sense. The front end puts 0.07 ns of that in the detector and none in the replica's
-crossing (3.27 ns in both), and we have not traced the rest. The single-miss line also sits higher,
-which leaves its latch a smaller input. The sign-off corners have no slow device at 85 C, so ss_cold
-may not be the slowest corner of the macro. The corners are locked, and we suggest that the owners
-of the specification look at ss at 85 C.
+The search delay at the crossings reaches 5.8 to 5.9 ns with slow devices at 1.62 V, close to the 6 ns
+limit, since the drawn core's wiring slowed the detector and the latches (doc/notes, the note on the
+extracted core's search).
