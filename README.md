@@ -113,6 +113,12 @@ the core first, so a hand run simulates what signoff simulates. `make check` run
 configuration and on the core's side by side (tools/run_signoff takes the job counts from the cores and
 the memory); .ci/run calls it and prints signoff/pending, each stage's time and the CPU time.
 
+On a fresh clone with 8 cores, .ci/run took 45 minutes of wall time and 204 CPU minutes: the short tests
+5 minutes, the macro's configuration 18 minutes on 6 jobs, and the core's 40 minutes on 2 jobs, most of
+it the 90 offset samples of the extracted core (about 50 s each). That is over the aim of 30 minutes and
+of 150 CPU minutes, and on a 2-core machine it would come to about 100 minutes; the core's offset bench,
+whose steps run 12 ns each, is the first thing to shorten.
+
 ## Layout of the repository
 
 | Folder | Contents |
