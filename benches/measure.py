@@ -238,7 +238,7 @@ def search_cases(cases):
 
 def search(waves, cases, vdd):
     """Delay, margin and kick of the timed searches and the searches after a forced one; flags, FORCED,
-    ADDR and HIT of every search; and the lead of the done status over the last flag edge."""
+    ADDR and HIT of every search; and how long after the last flag edge the done status rises."""
     delays, margins, kicks, leads, lines = [], [], [], [], []
     errors = checks = 0
 

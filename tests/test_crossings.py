@@ -114,7 +114,7 @@ class Checks(unittest.TestCase):
 class Binding(unittest.TestCase):
     def test_nearest_limit_in_both_orders(self):
         bench = BENCH["search_mc"]
-        # delay 5.4 ns is 10% under 6 ns; the lead of 0.2 ns is 20% of its 1 ns scale
+        # delay 5.4 ns is 10% under 6 ns; the status margin of 0.2 ns is 20% of its 1 ns scale
         near_delay = judged(bench, search_figures(delay_ns=5.4, done_lead_ns=0.2))
         near_lead = judged(bench, search_figures(delay_ns=3.0, done_lead_ns=0.05))
         self.assertEqual(near_delay.binding(), "delay_ns = 5.4")
