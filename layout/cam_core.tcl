@@ -82,24 +82,28 @@ proc fet_outline {type w l} {
     return [dict create xr $xr yr $yr dy $dy gate_gap $gate_gap well $well]
 }
 
-# one generated cell for each size, reused by every instance of that size
-proc fet_cell {type w l} {
-    global fet_cells
-    set key "$type $w $l"
-    if {[info exists fet_cells($key)]} { return $fet_cells($key) }
+# one generated cell for each device and size, reused by every instance of that size
+proc generated_cell {device scratch args} {
+    global generated_cells
+    set key "$device $args"
+    if {[info exists generated_cells($key)]} { return $generated_cells($key) }
     set before [cellname list allcells]
     box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__${type}_01v8 fet_scratch w $w l $l nf 1 \
-        guard 1 topc 0 botc 1 viagl 100 full_metal 1
+    magic::gencell sky130::$device $scratch {*}$args
     set made ""
     foreach cell [cellname list allcells] {
         if {[lsearch -exact $before $cell] < 0} { set made $cell }
     }
-    select cell fet_scratch
+    select cell $scratch
     delete
     if {$made eq ""} { error "no cell generated for $key" }
-    set fet_cells($key) $made
+    set generated_cells($key) $made
     return $made
+}
+
+proc fet_cell {type w l} {
+    generated_cell sky130_fd_pr__${type}_01v8 fet_scratch w $w l $l nf 1 \
+        guard 1 topc 0 botc 1 viagl 100 full_metal 1
 }
 
 proc place_fet {name type w l x y} {
@@ -712,21 +716,7 @@ proc draw_latch {} {
 }
 
 proc fet_mim {w l} {
-    global mim_cells
-    set key "$w $l"
-    if {[info exists mim_cells($key)]} { return $mim_cells($key) }
-    set before [cellname list allcells]
-    box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 mim_scratch w $w l $l
-    set made ""
-    foreach cell [cellname list allcells] {
-        if {[lsearch -exact $before $cell] < 0} { set made $cell }
-    }
-    select cell mim_scratch
-    delete
-    if {$made eq ""} { error "no capacitor generated for $key" }
-    set mim_cells($key) $made
-    return $made
+    generated_cell sky130_fd_pr__cap_mim_m3_1 mim_scratch w $w l $l
 }
 
 # ---------- charging sources ----------
