@@ -3,7 +3,7 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 
-.PHONY: all rtl generated check-generated test sim signoff check clean crossings
+.PHONY: all rtl generated check-generated test sim logic signoff check clean crossings
 
 all: rtl
 
@@ -32,6 +32,10 @@ test: rtl
 sim: rtl
 	tools/spice_run benches/function.sp tt > /dev/null
 	SIGNOFF_VDD=1.8 $(PYTHON) benches/measure.py function --dir build/run/function-tt --table
+
+# controller testbench and reset test on the macro model, both figures must be 0
+logic:
+	tools/logic_bench --check
 
 # the macro's and the core's configurations side by side, jobs from the cores and the memory
 signoff: rtl layout

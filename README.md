@@ -103,6 +103,7 @@ means that all that failed stands in signoff/pending.
 
 ```
 make sim         # the whole macro at typical: every search with its flags, address and hit
+make logic       # the controller's testbench and reset test on the macro model, in Icarus
 make layout      # draws cam_core in Magic into build/layout/ (make layout-png redraws its picture)
 make check       # builds from source, runs the short tests and signoff on both configurations
 make crossings   # block benches at the crossings of the supply and temperature ranges (doc/crossings.md)
@@ -128,6 +129,7 @@ whose steps run 12 ns each, is the first thing to shorten.
 | rtl/ | the controller in SystemVerilog |
 | benches/ | the sign-off decks, their stimulus generator benches/gen_benches.py, and benches/measure.py, which reads the decks' waveforms |
 | benches/blocks/ | short benches of single blocks, the latch noise estimate and the missing-VREF bench |
+| benches/logic/ | the controller's self-checking testbench and reset test on the model (model/cam_macro.sv) |
 | signoff/ | the two sign-off configurations, the locked limits and the open items |
 | tests/ | short tests of the measurements and benches; tests/cases holds their inputs, tests/faults the planted faults |
 | tools/ | the netlist generator, the run scripts, the crossings runner and the layout picture |
