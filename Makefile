@@ -27,6 +27,7 @@ test: rtl
 	bash tests/test_offset.sh
 	bash tests/test_core_offset.sh
 	bash tests/test_controller.sh
+	bash tests/test_logic_bench.sh
 
 # whole macro at typical: searches with their flags, address and hit
 sim: rtl
