@@ -35,7 +35,9 @@ measurement errors); its cases are V1 to V9 and M1 to M6 in the second table.
      - function bench writes 0x00FF to row 5 and 0xFF00 to row 6 back to back and reads every word after
        the last write; controller co-simulation bench checks WL5 stays low while row 6 is written. The
        co-simulated RTL runs with zero delay, so the pulse itself is judged by the structure of the RTL
-       until the flow times the clock gates (open item controller_flow).
+       until the flow times the clock gates (open item controller_flow). The controller testbench on the
+       model fails any word line that rises on another row than the one written, which a registered
+       enable does for zero time at every rising edge; that enable is its planted fault.
    * - R3
      - Write data changes at the falling edge while the word line is still high, so the word just
        written takes the next data.
