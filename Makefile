@@ -3,7 +3,7 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 
-.PHONY: all rtl generated check-generated test sim signoff check clean crossings
+.PHONY: all rtl generated check-generated test sim signoff check clean crossings flow
 
 all: rtl
 
@@ -40,6 +40,10 @@ signoff: rtl layout
 # block benches at the crossings of the supply and temperature ranges, outside CI; rewrites doc/crossings.md
 crossings: rtl
 	$(PYTHON) tools/crossings.py -j 2
+
+# the controller through the kit's stock OpenROAD flow into build/flow (flow/run, about a minute on one core)
+flow:
+	flow/run
 
 # cam_core from the kit's device generators in Magic, and its picture in doc/
 .PHONY: layout layout-png
