@@ -86,9 +86,10 @@ def main():
     harness = harness.replace(" cam_analog\n", " cam_analog_metered\n")
 
     deck = (ROOT / f"benches/{args.bench}.sp").read_text()
-    currents = " ".join(f"v.xdut.vmeter_{meter}#branch" for meter in meters)
+    currents = " ".join(f"v.xdut.vmeter_{meter}#branch" for meter in meters) + " vibias#branch"
     lets = "\n".join(f"let i_{meter} = v.xdut.vmeter_{meter}#branch" for meter in meters)
-    names = " ".join(f"i_{meter}" for meter in meters)
+    lets += "\nlet i_bias_pin = vibias#branch"
+    names = " ".join(f"i_{meter}" for meter in meters) + " i_bias_pin"
     deck = deck.replace(".include benches/harness.inc\n",
                         f".include $ROOT/build/energy_split/cam_analog_metered.spice\n{harness}", 1)
     deck = deck.replace("\nrun\n", f"\nsave {currents}\nrun\n{lets}\nwrdata split.dat {names}\n", 1)
@@ -125,6 +126,9 @@ def main():
     for meter, amount in sorted(parts.items(), key=lambda item: -item[1]):
         print(f"| {meters[meter]} | {amount * scale:.3f} | {100 * amount / total:.0f}% |")
     print(f"| total | {total * scale:.3f} | |")
+    print()
+    bias = split_waves.integral("i_bias_pin", start, stop) / (stop - start)
+    print(f"The IBIAS pin draws {bias * 1e6:.2f} uA on average over the same window.")
 
     # The meters must account for the whole supply, or a block was left out.
     if abs(sum(parts.values()) - total) > 0.01 * abs(total):

@@ -97,13 +97,15 @@ offset sigma. Rows not met, with their attempts, and parts not built yet stand i
 ## Setting up and running
 
 The project needs these tools, which the machine image carries: ngspice 45 with d_cosim, Icarus Verilog
-13, Magic and Netgen, KLayout, Python 3, make, the SKY130 kit under $PDK_ROOT, and `signoff`, the
-project's sign-off command. Only a `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN
+13, Magic and Netgen, KLayout, Yosys and OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, Python 3,
+make, the SKY130 kit under $PDK_ROOT, and `signoff`, the project's sign-off command. The datasheet's plots
+(tools/plots.py, outside CI) also need matplotlib from PyPI. Only a `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN
 means that all that failed stands in signoff/pending.
 
 ```
 make sim         # the whole macro at typical: every search with its flags, address and hit
 make logic       # the controller's testbench and reset test on the macro model, in Icarus
+make flow        # the controller through the kit's stock OpenROAD flow into build/flow
 make layout      # draws cam_core in Magic into build/layout/ (make layout-png redraws its picture)
 make check       # builds from source, runs the short tests and signoff on both configurations
 make crossings   # block benches at the crossings of the supply and temperature ranges (doc/crossings.md)
@@ -127,13 +129,15 @@ whose steps run 12 ns each, is the first thing to shorten.
 | spice/ | one subcircuit a file; cam_row, cam_array, replica_row, cam_core and cam_analog are written by tools/gen_netlists.py |
 | layout/ | cam_core.tcl, the Magic script that draws the core, and core_bias.tcl, which it sources for the bias generator and the detector |
 | rtl/ | the controller in SystemVerilog |
+| model/ | the real-valued model of the analog macro, cam_macro.sv, whose parameters the model bench fits at each corner |
+| flow/ | the controller's configuration and constraints for the stock OpenROAD flow (flow/run) |
 | benches/ | the sign-off decks, their stimulus generator benches/gen_benches.py, and benches/measure.py, which reads the decks' waveforms |
 | benches/blocks/ | short benches of single blocks, the latch noise estimate and the missing-VREF bench |
 | benches/logic/ | the controller's self-checking testbench and reset test on the model (model/cam_macro.sv) |
 | signoff/ | the two sign-off configurations, the locked limits and the open items |
 | tests/ | short tests of the measurements and benches; tests/cases holds their inputs, tests/faults the planted faults |
-| tools/ | the netlist generator, the run scripts, the crossings runner and the layout picture |
-| doc/ | the design review table, the core's layout, the crossings record and the notes on design failures |
+| tools/ | the netlist generator, the run scripts, the command benches (model, controller, flow), the crossings runner, the VREF sweep, the energy split and the datasheet's plots |
+| doc/ | the datasheet, the design review table, the core's layout, the crossings record and the notes on design failures |
 
 The leaf blocks in signoff/cam.toml are simulated from spice/, and cam_core from its extracted layout; the
 decks include the levels above them.

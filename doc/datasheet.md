@@ -1,0 +1,238 @@
+# bohea-match: 16 x 16 current-race binary CAM on SKY130
+
+bohea-match is a 16-word by 16-bit binary content-addressable memory macro for the SKY130 kit. Every
+search compares a 16-bit key with all 16 stored words in one clock cycle and returns a flag per word,
+the lowest matching address and a hit bit. It is built for the template look-up of a wearable biosignal
+processor, where a quantized beat-feature word is compared with the stored templates on every beat.
+
+The match lines are sensed by current race. They start each search discharged, every row charges its
+own line from an equal cascode current source, and a row with a missing bit holds its line near ground
+through the conducting compare stack. A replica line, charged by a row's source into two rows' load,
+rises at half the row rate and trips a detector when it crosses the sense reference VREF. At that
+instant a matching row sits near twice VREF, and the detector fires a PMOS-input StrongARM latch in
+every row, which compares its match line with its own sampled copy of VREF. No match line swings rail to
+rail and the search lines carry the key directly, so only the key bits that change cost energy.
+
+The macro consists of the analog array (cells, drivers, sources, replica, detector and latches on VDDA)
+and a small synthesised controller on VDDD that writes the words, registers the address and hit, and
+marks searches whose flags were not latched in time.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| CLK | in | High phase restores and writes, low phase searches. A stopped clock must be held low. |
+| WE, WADDR[3:0], WDATA[15:0] | in | Write port, sampled at the rising edge. The addressed word is written in that high phase. |
+| KEY[15:0] | in | Search key, straight into the search-line drivers. It may change at the falling edge. |
+| IBIAS | in | Bias current, 10 uA sunk into the macro from a current source. It is drawn in every phase. |
+| VREF | in | Sense reference, 0.20 V nominal, decoupled on chip by 2 pF. |
+| MATCH[15:0] | out | Latched flags, one per word, from the analog array. |
+| ADDR[3:0], HIT | out | Lowest matching word and any match, registered at the rising edge after the search. |
+| FORCED | out | Registered with ADDR and HIT. When 1, the flags were not latched by that rising edge, and ADDR and HIT are invalid. |
+| VDDA, VDDD, VSS | supply | Analog supply and controller supply, both 1.62 to 1.98 V. |
+
+## Operation and timing
+
+A cycle starts at the rising edge of CLK. During the high phase the match lines are discharged, every
+sense latch samples VREF on its reference capacitor, and a write (WE high at the rising edge) puts WDATA
+into word WADDR. The falling edge starts the search. The sources turn on, the key reaches the search
+lines, and the replica trip fires the latches. Once they have decided, the sources and the bias turn
+off until the next rising edge. The flags then hold until the next sense. The same cycle's search sees
+a word written in its high phase.
+
+The figures below were run at 50 MHz with a 50% duty cycle (10 ns high, 10 ns low). Other periods and
+duty cycles were not run.
+
+| Parameter | Value | Where it comes from |
+|---|---|---|
+| Clock period, as run | 20 ns | every transistor bench |
+| KEY change | at the falling edge, stable until MATCH is valid | search and function benches |
+| WE, WADDR, WDATA setup to the rising edge | 4 ns before the edge is constrained; «setup» ns slack | controller flow, slow corner |
+| WE, WADDR, WDATA hold after the rising edge | 0.5 ns is constrained; «hold» ns slack | controller flow, fast corner |
+| Search delay, last search-line edge to last MATCH edge | «delay range» | search bench, extracted core |
+| MATCH valid after the falling edge (search-line driver included) | 6.2 ns at ss_cold, worst | search bench at ss_cold |
+| MATCH held | until the sense of the next search | function bench checks it through the high phase |
+| ADDR, HIT, FORCED valid after the rising edge | 1.6 ns at the slow corner | controller flow |
+| Word lines after CLK | 0.84 ns at the slow corner, limit 1.0 ns | controller flow |
+
+The search delay is counted from the 50% point of the last search-line edge at the far end of the
+array to the 50% point of the last MATCH edge, so it excludes the search-line drivers.
+
+### Start-up
+
+After power-up, hold CLK and WE low with the other inputs at valid levels, then start the clock. The
+first low phase is a search, and from the second rising edge on every controller output is known (the
+reset test in Icarus, benches/logic/cam_ctrl_reset_tb.sv, starts every register and latch unknown and
+counts 0 unknown outputs after this sequence). The controller has no reset pin, because every register
+loads from its inputs at each rising edge.
+
+### Forced searches
+
+When the flags are not latched by the rising edge, the trip detector fires the sense itself at that
+edge, before the match lines are reset, and turns the sources off. The controller registers the status
+of the macro (DONE) at the same edge, and FORCED = 1 marks that ADDR and HIT are invalid. The flags of
+a forced search read the match lines as they were at the edge. The next search is never corrupted,
+because the match-line reset waits for the status. A forced search is seen when the low phase is too
+short, and while IBIAS is missing or still settling.
+
+### Stopped clock
+
+A stopped clock must be held low. The search of the last low phase finishes, the sources and bias are
+off, and the flags, ADDR and HIT hold. Held high, the detector's bias and restore gates stay on and
+draw about 90 uA at tt. The bias input keeps drawing IBIAS in either state.
+
+## Specification and figures
+
+Every row of the specification is judged by `signoff run signoff/cam.toml` on the transistor benches,
+with the drawn core extracted (capacitance only) inside the schematic array, and by
+`signoff run signoff/cam_core.toml` on the drawn core alone. The figures below are from «run».
+
+«spec table»
+
+«corner table»
+
+![Search delay and margin across corners](search_corners.png)
+
+The plot is made by `tools/plots.py corners` from the report of «run».
+
+## Match-line race
+
+![Match-line race at tt](search_race_tt.png)
+
+The race of the search at 70 ns of the search bench at tt, with key 0xA5C3 (schematic array with the
+extracted core, from `tools/vref_sweep.py --corner tt` at 0.2 V on 2026-12-22, drawn by
+`tools/plots.py race`). Row 0 matches and charges at the full row rate. Row 1 misses bit 0 and settles
+near 80 mV on one conducting stack, and row 3 misses every bit and stays at ground. The replica line
+rises at half the row rate and crosses VREF at about 72.7 ns. SAE reaches the far latch about 1.3 ns
+later, when row 0 is near 0.68 V, and MATCH0 rises 0.8 ns after that.
+
+## VREF range
+
+The search bench was run with the VREF source moved (`tools/vref_sweep.py`, 2026-12-22). Wrong bits
+count flags, ADDR and HIT that differ from the expected ones.
+
+| VREF (V) | Corner | Wrong bits | Search delay (ns) | Margin (mV) |
+|---|---|---|---|---|
+| 0.050 | tt | 14 | 3.83 | 261 |
+| 0.075 | ff_hot | 6 | 3.59 | 310 |
+| 0.100 | tt | 0 | 4.33 | 373 |
+| 0.100 | ss_cold | 0 | 5.57 | 376 |
+| 0.100 | ff_hot | 0 | 3.56 | 356 |
+| 0.100 | sf_hot | 0 | 4.98 | 404 |
+| 0.100 | fs_cold | 0 | 4.91 | 352 |
+| 0.150 | tt | 0 | 4.54 | 458 |
+| 0.150 | ss_cold | 0 | 5.59 | 463 |
+| 0.200 | tt | 0 | 4.83 | 534 |
+| 0.250 | tt | 0 | 5.15 | 611 |
+| 0.250 | ss_cold | 0 | 6.30 | 634 |
+| 0.300 | tt | 0 | 5.49 | 689 |
+| 0.350 | tt | 0 | 5.86 | 766 |
+| 0.400 | tt | 0 | 6.22 | 844 |
+
+The margin is the smallest matched minus single-miss match-line voltage at the sense instant. The 0.2 V
+figures at the other corners are those of the sign-off run.
+
+Below about 0.1 V a single miss settles above VREF and flags. Above the range the replica takes longer
+to reach VREF and the search delay grows by about 0.7 ns for each 0.1 V. The macro meets every row at every corner from 0.10 V to 0.20 V, which is its VREF range. At tt
+it works from 0.10 V to 0.35 V, and at ss_cold the search delay passes 6 ns between 0.20 V and 0.25 V.
+
+With VREF missing (0 V) the replica trips as soon as the sources start, every latch decides on its own
+offset, and most rows flag, the all-miss key included. The macro still fires exactly one sense per search
+and none in the high phase (benches/blocks/vref_missing_tb.sp), and the first search after VREF returns
+is right. Such a search is not flagged by FORCED, because the status still sets DONE. This is the one
+case of the controller testbench that stands as a listed miss (see Open items).
+
+## Energy and standby
+
+Energy per search at tt, 1.8 V, 27 C, 50 MHz, random keys, split by block (`tools/energy_split.py
+energy`, 2026-12-22, extracted core in the schematic array). The energy bench measures the whole VDDA
+supply, and the split places a meter in the supply pin of each group of blocks.
+
+| Block | Energy a search (pJ) | Share |
+|---|---|---|
+| Drawn core: bias generator, trip detector, replica source, sources and latches of rows 0 and 1 | 4.24 | 36% |
+| Sense latches of rows 2 to 15 | 3.02 | 26% |
+| Charging sources of rows 2 to 15 | 1.43 | 12% |
+| Control-line drivers (SAE, CHGB, MLRST, ARM) | 1.43 | 12% |
+| Search-line drivers | 1.06 | 9% |
+| Status dummy latch | 0.62 | 5% |
+| Cell array and replica rows, bit-line and word-line drivers (no writes) | below 0.001 | 0% |
+| Total | 11.81 | |
+
+The schematic macro took 9.2 pJ. The drawn core's wiring on SAE_R, ARM_R and the latches' own nodes
+added most of the difference (the note "Search energy rose past 12 pJ with the drawn core").
+
+Standby current at ff_hot (1.98 V, 85 C, fast corner), clock stopped low (`tools/energy_split.py
+standby`, 2026-12-22):
+
+| Block | Standby current (uA) | Share |
+|---|---|---|
+| Sense latches of rows 2 to 15 | 0.087 | 30% |
+| Search-line drivers | 0.062 | 21% |
+| Bit-line drivers | 0.061 | 21% |
+| Drawn core | 0.035 | 12% |
+| Charging sources of rows 2 to 15 | 0.016 | 6% |
+| Word-line drivers | 0.008 | 3% |
+| Cell array and replica rows | 0.008 | 3% |
+| Control-line drivers | 0.007 | 3% |
+| Status dummy latch | 0.007 | 2% |
+| Total | 0.291 | |
+
+Standby is leakage alone, since the bias and the detector are off while the clock is held low.
+
+### Bias input
+
+The IBIAS pin sinks its current in every phase, so the source must supply 10 uA while the clock runs
+and while it is stopped. It drew 9.95 uA on average over the energy bench's searches at tt, and
+9.97 uA in standby at ff_hot (standby bench, ibias_ua). Neither figure is counted in the VDDA rows.
+
+### Wake-up after a gated IBIAS source
+
+A system may gate its IBIAS source off in a pause. The bias gates then drift, and the first searches
+after the source returns can come too late. The wake bench (benches/wake.sp) gates the source off for
+400 ns with its output grounded, then restarts the clock. At every corner the first two searches are
+flagged by FORCED, and every search after them is right. Allow two cycles after the source returns.
+
+## Feedback loops and start-up
+
+No block of the macro closes a linear feedback loop, so no stability row applies. The bias generator is
+a set of current mirrors fed by the IBIAS pin, the cascode bias is a diode-connected stack, and the trip
+detector, the sense latches and the status are clocked comparators with positive feedback that are
+reset every cycle. No block biases itself either, so no start-up row applies. Every current comes from
+IBIAS, which the wake bench covers from a grounded start.
+
+## Controller
+
+The controller (rtl/cam_ctrl.sv) was synthesised with sky130_fd_sc_hd and taken through the kit's stock
+OpenROAD flow (`make flow`, flow/) at the slow (ss_n40C_1v60) and fast (ff_100C_1v95) Liberty corners
+with a 5% derate. Its word lines use the kit's clock-gate cell (sky130_fd_sc_hd__dlclkp_1).
+
+| Figure | Value |
+|---|---|
+| Cells (without taps and fillers) | «cells», 16 of them clock gates and 22 flip-flops |
+| Cell area | «area» um2, on a die of 54.4 um x 54.4 um |
+| Leakage | «leakage» at the fast corner |
+| Worst setup slack, both corners | «setup» ns |
+| Worst hold slack, both corners | «hold» ns |
+| Routing and DRC violations | «violations» |
+
+The input delays of the flow come from the transistor search bench: MATCH and DONE arrive at most
+6.3 ns and 6.7 ns after CLK falls (ss_cold), and change at the earliest 0.9 ns and 1.4 ns after CLK
+rises (ff_hot, a forced search). In the transistor benches the co-simulated controller answers through
+bridges of 0.2 ns, while the flow gives up to 1.7 ns at the slow corner. The bridges need not follow the flow. The controller's outputs
+drive only the write path (WL, BLD) and the system (ADDR, HIT, FORCED), while the race takes its edges
+from CLK through the trip detector. A write still has the rest of the high phase after BLD settles. A
+function run at ss_cold with bridges of 1.7 ns (`tools/spice_run` on a copy of benches/function.sp with
+delay=1.7n, 2026-12-22) gave 0 wrong bits in 1406 checks, the same as with 0.2 ns.
+
+## Model
+
+model/cam_macro.sv is a real-valued SystemVerilog model of the analog array for system simulation. It
+takes its parameters from block simulations at each corner, and the model bench (`model` in
+signoff/cam.toml) compares its search delay with the transistors at the same corner.
+
+«model table»
+
+## Open items
+
+«open items»
