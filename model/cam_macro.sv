@@ -2,7 +2,8 @@
 // detector, sense latches and the flags-latched status. Each match line obeys C_ML dV/dt = I_ROW - V/R,
 // where R is the stack resistance over the number of missing bits, and the replica line charges at
 // REPLICA_RATIO times the row rate until it crosses VREF plus the detector's offset. The latches then
-// compare every match line with VREF plus their offset and flip after a regenerative delay.
+// compare every match line with VREF plus their offset and flip after a regenerative delay, which
+// differs for a rising and a falling flag.
 // Parameters have design values here and are replaced by fitted ones through plusargs (+i_row=...).
 
 `timescale 1ns / 1ps
@@ -27,10 +28,12 @@ module cam_macro (
     real det_offset    = 0.0;     // detector input offset, V
     real latch_offset  = 0.0;     // latch input offset, V
     real d_start       = 0.30;    // CLK fall to sources on
-    real d_sl          = 0.30;    // KEY edge to the far end of its search lines
+    real d_sl          = 0.30;    // rising KEY edge to the far end of its search lines
+    real d_sl_fall     = 0.30;    // falling KEY edge to the far end
     real d_det         = 0.60;    // replica crossing to SAE at the far latch
     real d_forced      = 0.30;    // CLK rise to SAE of a forced sense
-    real d_latch       = 0.50;    // SAE to MATCH at an input of dv_latch
+    real d_latch       = 0.50;    // SAE to a rising MATCH at an input of dv_latch
+    real d_latch_fall  = 0.50;    // SAE to a falling MATCH at an input of dv_latch
     real dv_latch      = 0.10;
     real tau_latch     = 0.05;    // regeneration time constant
     real d_status      = 0.10;    // last MATCH to DONE
@@ -50,9 +53,11 @@ module cam_macro (
         void'($value$plusargs("latch_offset=%f", latch_offset));
         void'($value$plusargs("d_start=%f", d_start));
         void'($value$plusargs("d_sl=%f", d_sl));
+        void'($value$plusargs("d_sl_fall=%f", d_sl_fall));
         void'($value$plusargs("d_det=%f", d_det));
         void'($value$plusargs("d_forced=%f", d_forced));
         void'($value$plusargs("d_latch=%f", d_latch));
+        void'($value$plusargs("d_latch_fall=%f", d_latch_fall));
         void'($value$plusargs("dv_latch=%f", dv_latch));
         void'($value$plusargs("tau_latch=%f", tau_latch));
         void'($value$plusargs("d_status=%f", d_status));
@@ -70,10 +75,16 @@ module cam_macro (
     end
 
     // search lines at the far end of the array
+    // Each line starts from KEY at time 0 rather than waiting for its first change, so a key held from
+    // power-up still reaches the rows.
     logic [15:0] sl;
 
-    always @(KEY)
-        sl <= #(d_sl) KEY;
+    for (genvar bit_index = 0; bit_index < 16; bit_index++) begin : search_line
+        always begin
+            sl[bit_index] <= #((KEY[bit_index] === 1'b0) ? d_sl_fall : d_sl) KEY[bit_index];
+            @(KEY[bit_index]);
+        end
+    end
 
     // phases: sources charge from d_start after the fall until the sense
     logic charging = 1'b0;
@@ -94,11 +105,13 @@ module cam_macro (
     always @(negedge CLK)
         reset <= 1'b0;
 
-    // match-line race, C_ML dV/dt = I - V/R, by forward steps
+    // match-line race, C_ML dV/dt = I - V misses/R, each step by its exact solution
     real ml [16];
     real rml;
     real i_source;
     real current;
+    real settled;
+    real tau;
     int misses;
 
     initial begin
@@ -107,11 +120,12 @@ module cam_macro (
         rml = 0.0;
     end
 
-    // Icarus miscounts $countones of an expression, so the bits are counted one by one
+    // Icarus miscounts $countones of an expression, so the bits are counted one by one. An unknown
+    // stored or search-line bit counts as missing, so a row never written never flags.
     function automatic int missing_bits(input logic [15:0] stored, input logic [15:0] key);
         missing_bits = 0;
         for (int bit_index = 0; bit_index < 16; bit_index++)
-            if (stored[bit_index] !== key[bit_index])
+            if ((stored[bit_index] ^ key[bit_index]) !== 1'b0)
                 missing_bits++;
     endfunction
 
@@ -123,9 +137,13 @@ module cam_macro (
             else if (charging) begin
                 misses = missing_bits(word[row], sl);
                 current = (ml[row] < v_max) ? i_source : 0.0;
-                ml[row] += (current - ml[row] * misses / r_stack) * STEP * 1e-9 / c_ml;
-                if (ml[row] < 0.0)
-                    ml[row] = 0.0;
+                if (misses == 0)
+                    ml[row] += current * STEP * 1e-9 / c_ml;
+                else begin
+                    settled = current * r_stack / misses;
+                    tau = r_stack * c_ml / misses;
+                    ml[row] = settled + (ml[row] - settled) * $exp(-STEP * 1e-9 / tau);
+                end
             end
         end
         if (reset)
@@ -165,7 +183,7 @@ module cam_macro (
             magnitude = (difference < 0.0) ? -difference : difference;
             if (magnitude < 1e-6)
                 magnitude = 1e-6;
-            decision_delay[row] = d_latch + tau_latch * $ln(dv_latch / magnitude);
+            decision_delay[row] = ((difference > 0.0) ? d_latch : d_latch_fall) + tau_latch * $ln(dv_latch / magnitude);
             if (decision_delay[row] < 0.0)
                 decision_delay[row] = 0.0;
             MATCH[row] <= #(decision_delay[row]) (difference > 0.0);
