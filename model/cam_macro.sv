@@ -75,15 +75,13 @@ module cam_macro (
     end
 
     // search lines at the far end of the array
-    // Each line starts from KEY at time 0 rather than waiting for its first change, so a key held from
-    // power-up still reaches the rows.
-    logic [15:0] sl;
+    // Continuous assignments follow KEY from time 0, so a key held from power-up still reaches the rows,
+    // and their delays are inertial: a key bit that changes again before its line settles leaves no
+    // stale value behind.
+    wire [15:0] sl;
 
     for (genvar bit_index = 0; bit_index < 16; bit_index++) begin : search_line
-        always begin
-            sl[bit_index] <= #((KEY[bit_index] === 1'b0) ? d_sl_fall : d_sl) KEY[bit_index];
-            @(KEY[bit_index]);
-        end
+        assign #(d_sl, d_sl_fall) sl[bit_index] = KEY[bit_index];
     end
 
     // phases: sources charge from d_start after the fall until the sense

@@ -14,10 +14,10 @@ missing bit and charges like a matching row.
 
 ## Fix
 
-Each search line of the model now takes its KEY bit at time 0 and then follows every change of it,
-after the rising or falling delay of the line. `missing_bits` counts a bit as missing whenever the XOR of
-the stored and the search-line bit is not a known 0, so an unknown on either side is a miss and a row
-never written never flags, as the note on the model's missing bits intends.
+Each search line of the model is now a continuous assignment from its KEY bit, which follows KEY from
+time 0 with the inertial rising or falling delay of the line. `missing_bits` counts a bit as missing
+whenever the XOR of the stored and the search-line bit is not a known 0, so an unknown on either side is
+a miss and a row never written never flags, as the note on the model's missing bits intends.
 
 The reset test is not affected, because a flag of 1 is a known value and it counts only unknown outputs.
 The controller testbench changes KEY at its first falling edge and does not meet the problem.
