@@ -236,6 +236,28 @@ def search_cases(cases):
     return found
 
 
+def cycle_delay(waves, fall, rise, vdd):
+    """Last MATCH edge minus last search-line edge between the fall and the rise, and None with the reason
+    when the search has no edge of either kind."""
+    line_edges = [t for i in range(16) for name in (f"sl{i}", f"slb{i}") for t in waves.crossings(name, vdd / 2, fall, rise)]
+    if not line_edges:
+        return None, "no search-line edge"
+    flag_edges = [t for j in range(16) for t in waves.crossings(f"match{j}", vdd / 2, fall, rise)]
+    if not flag_edges:
+        return None, "no MATCH edge"
+    return max(flag_edges) - max(line_edges), ""
+
+
+def search_delay(waves, cases, vdd):
+    """delay_ns of the search figures alone: the worst cycle delay of the timed searches and those after a
+    forced one. It needs only the search-line and MATCH columns, so the model's waveforms serve too."""
+    delays = [cycle_delay(waves, fall, rise, vdd)[0] for _, fall, rise, _, kind, _, _ in search_cases(cases) if kind != "forced"]
+    delays = [delay for delay in delays if delay is not None]
+    if not delays:
+        raise Unusable(f"{cases}: no cycle gives a delay")
+    return max(delays)
+
+
 def search(waves, cases, vdd):
     """Delay, margin and kick of the timed searches and the searches after a forced one; flags, FORCED,
     ADDR and HIT of every search; and how long after the last flag edge the done status rises."""
@@ -281,14 +303,12 @@ def search(waves, cases, vdd):
                 check(cycle, f"addr{i}", held, address >> i & 1)
             check(cycle, "hit", held, int(bool(matched)))
 
-            line_edges = [t for i in range(16) for name in (f"sl{i}", f"slb{i}")
-                          for t in waves.crossings(name, vdd / 2, fall, rise)]
-            if line_edges and flag_edges:
-                delay = max(flag_edges) - max(line_edges)
+            delay, missing = cycle_delay(waves, fall, rise, vdd)
+            if delay is None:
+                notes.append(f"no delay ({missing})")
+            else:
                 delays.append(delay)
                 notes.append(f"delay {delay * 1e9:.3f} ns")
-            else:
-                notes.append("no delay (" + ("no MATCH edge" if line_edges else "no search-line edge") + ")")
             if matched and missed:
                 high = min(waves.at(f"ml{j}", instant) for j in matched)
                 low = max(waves.at(f"ml{j}", instant) for j in missed)
