@@ -76,8 +76,9 @@ class Schedule:
         body = " ".join(points)
         return [f"V{name} {node}_src 0 PWL({body})", f"R{name} {node}_src {node} {SOURCE_OHMS}"]
 
-    def sources(self, end, bias_off=()):
-        """bias_off: (start, stop) of a pause in which the bench gates its IBIAS source off."""
+    def sources(self, end, bias_off=(), writes=True):
+        """bias_off: (start, stop) of a pause in which the bench gates its IBIAS source off. writes=False
+        leaves out the write pins, for a deck without the controller."""
         clock = [(0.0, 0)]
         for cycle in self.cycles:
             clock += [(cycle["rise"], 1), (cycle["fall"], 0)]
@@ -113,6 +114,8 @@ class Schedule:
         for i in range(BITS):
             first = (self.cycles[0]["key"] >> i) & 1
             lines += self.pwl(f"KEY{i}", stepped(lambda c: (c["key"] >> i) & 1, at_fall, 1 - first), f"KEY{i}")
+        if not writes:
+            return lines
         lines.append("* write enable, address and data, changed at the falling edge before their cycle")
         lines += self.pwl("WE", stepped(lambda c: c["we"], before_rise), "WE")
         for i in range(4):
@@ -149,9 +152,19 @@ def harness():
     waddr = " ".join(f"WADDR{i}" for i in range(4))
     wdata = " ".join(f"WDATA{i}" for i in range(BITS))
     addr = " ".join(f"ADDR{i}" for i in range(4))
-    lines = [
-        "* macro, controller and the bench's own sources",
-        "",
+    lines = ["* macro, controller and the bench's own sources", "", *analog_sources(), "", "* the macro",
+             f"XDUT CLK {keys} {wl} {bld} IBIAS VREF {match} DONE VDDA 0 cam_analog", "",
+             "* the controller, co-simulated; its model line is in each deck",
+             f"XCTRL CLK WE {waddr} {wdata} {match} DONE {wl} {bld} FORCED {addr} HIT VDDD 0 cam_ctrl_cosim", "",
+             "* loads of the outputs: a standard-cell input and 20 um of wire"]
+    lines += [f"CMATCH{j} MATCH{j} 0 5f" for j in range(WORDS)]
+    lines += [f"CADDR{i} ADDR{i} 0 5f" for i in range(4)] + ["CHIT HIT 0 5f", "CFORCED FORCED 0 5f"]
+    write_file(ROOT / "benches/harness.inc", lines)
+
+
+def analog_sources():
+    """Supplies, the sense reference and the bias current, as the benches feed the macro."""
+    return [
         "* supplies",
         "VDDA VDDA 0 {vdd}",
         "VDDD VDDD 0 {vddd}",
@@ -171,18 +184,7 @@ def harness():
         "XBIASGND BIASMETER BIASOFF 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
         "VIBIAS BIASMETER IBIAS 0",
         "CIBIAS IBIAS 0 0.5p",
-        "",
-        "* the macro",
-        f"XDUT CLK {keys} {wl} {bld} IBIAS VREF {match} DONE VDDA 0 cam_analog",
-        "",
-        "* the controller, co-simulated; its model line is in each deck",
-        f"XCTRL CLK WE {waddr} {wdata} {match} DONE {wl} {bld} FORCED {addr} HIT VDDD 0 cam_ctrl_cosim",
-        "",
-        "* loads of the outputs: a standard-cell input and 20 um of wire",
     ]
-    lines += [f"CMATCH{j} MATCH{j} 0 5f" for j in range(WORDS)]
-    lines += [f"CADDR{i} ADDR{i} 0 5f" for i in range(4)] + ["CHIT HIT 0 5f", "CFORCED FORCED 0 5f"]
-    write_file(ROOT / "benches/harness.inc", lines)
 
 
 def function_bench():
@@ -306,6 +308,8 @@ def search_bench():
     stim += ["", f".tran 0.05n {end:.1f}n {START}", "", "* cells preloaded, clock stopped after a search"]
     stim += preload(rows) + stopped_state()
     write_file(ROOT / "benches/search_stim.inc", stim)
+    model_stimulus(ROOT / "benches/search_model_stim.txt", schedule, rows, last_rise, end,
+                   "search bench pins for the model")
     table = ["# cycle fall_ns rise_ns key kind matched_rows single_miss_rows",
              "# the delay runs from the last search-line edge to the last MATCH edge of the cycle"]
     write_file(ROOT / "tests/cases/search_cycles.txt", table + search_table(schedule, rows, plan), "#")
@@ -358,6 +362,121 @@ def wake_bench():
         mask, address, hit = expected(rows, key)
         table.append(f"{n} {cycle['fall']:.3f} {cycle['next']:.3f} 0x{key:04X} 0x{mask:04X} {address} {hit}")
     write_file(ROOT / "tests/cases/wake_cycles.txt", table, "#")
+
+
+def model_stimulus(path, schedule, rows, last_rise, end, title, flags=0):
+    """The pins of a bench as events for the model's testbench: the preloaded words and flags, then each
+    CLK and KEY edge at the middle of its source's swing, where the block decks take their edges too."""
+    lines = [f"# {title}", "# word ROW WORD, flags MASK, then clock TIME_NS LEVEL and key TIME_NS KEY in time order, end TIME_NS"]
+    lines += [f"word {j} 0x{word:04X}" for j, word in enumerate(rows)] + [f"flags 0x{flags:04X}"]
+    # before the first search every key bit differs, as in the transistor bench
+    lines.append(f"key 0.000 0x{~schedule.cycles[0]['key'] & 0xFFFF:04X}")
+    events = []
+    for cycle in schedule.cycles:
+        events += [(cycle["rise"], f"clock {{time:.3f}} 1"), (cycle["fall"], f"clock {{time:.3f}} 0"),
+                   (cycle["fall"], f"key {{time:.3f}} 0x{cycle['key']:04X}")]
+    events.append((last_rise, "clock {time:.3f} 1"))
+    lines += [text.format(time=time + EDGE / 2) for time, text in sorted(events, key=lambda event: event[0])]
+    lines.append(f"end {end:.3f}")
+    write_file(path, lines, "#")
+
+
+def model_race_bench():
+    """Block deck of the model's fits: the drawn core racing rows 0 and 1 with the macro's loads on its
+    lines. Row 1 holds row 0's word with bit 0 flipped. After the search that settles the bias, each row
+    flags a match, row 0 then falls at one missing bit and row 1 at fifteen; the last search is forced."""
+    rows = [SEARCHED, SEARCHED ^ 0x0001]
+    plan = [SEARCHED ^ 0x8000, SEARCHED, rows[1], OTHER]
+    schedule = Schedule(start=20.0)
+    for key in plan:
+        schedule.cycle(key)
+    schedule.cycle(SEARCHED, low=FORCED_LOW)
+    last_rise, end = schedule.end()
+    stim = ["* model race deck: rows 0 and 1 preloaded, searches with every kind of flag edge, then a forced one"]
+    stim += schedule.sources(last_rise, writes=False)
+    stim += ["", f".tran 0.05n {end:.1f}n {START}", "", "* rows preloaded, clock stopped after a search"]
+    stim += preload(rows) + stopped_state()
+    write_file(ROOT / "benches/model_race_stim.inc", stim)
+
+    table = ["# cycle fall_ns rise_ns key kind row0_misses row1_misses",
+             "# the first search only settles the bias; rise_ns is the rising edge that ends the search"]
+    for n, cycle in enumerate(schedule.cycles):
+        kind = "warm" if n == 0 else "forced" if n == len(schedule.cycles) - 1 else "timed"
+        misses = " ".join(str(distance(word, cycle["key"])) for word in rows)
+        table.append(f"{n} {cycle['fall']:.3f} {cycle['next']:.3f} 0x{cycle['key']:04X} {kind} {misses}")
+    write_file(ROOT / "tests/cases/model_race_cycles.txt", table, "#")
+
+    keys = " ".join(f"KEY{i}" for i in range(BITS))
+    lines_sl = " ".join(f"SL{i}" for i in range(BITS))
+    lines_slb = " ".join(f"SLB{i}" for i in range(BITS))
+    match = " ".join(f"MATCH{j}" for j in range(WORDS))
+    grounded = " ".join(["VSS"] * BITS)
+    deck = ["CAM model race deck: the drawn core racing rows 0 and 1, with the macro's loads on its lines",
+            f"* {STAMP}", ".include benches/macro.inc", ".include benches/model_race_stim.inc", "",
+            "* the macro with rows 0 and 1 alone in its array and no write drivers",
+            f".subckt model_race CLK {keys} IBIAS VREF {match} DONE VDDA VSS", "",
+            "* search lines of rows 0 and 1, each with its column's wire",
+            "* The lines lack the gates of rows 2 to 15, so their edges come a little early. The fits read the",
+            "* race only after the edges; the column deck times the loaded lines."]
+    for i in range(BITS):
+        deck += [f"XSLD{i} KEY{i} SL{i} SLB{i} VDDA VSS sl_driver", f"CSLW{i} SL{i} VSS {{10.3f*wire}}",
+                 f"CSLBW{i} SLB{i} VSS {{10.3f*wire}}"]
+    deck += ["", "* rows 0 and 1, each through a meter of its row current",
+             f"XARRAY {lines_sl} {lines_slb} ML0_ROW ML1_ROW VDDA VSS model_race_rows",
+             "VMETER0 ML0 ML0_ROW 0", "VMETER1 ML1 ML1_ROW 0", "",
+             "* replica line, two rows' load, as in the macro",
+             "XRSLD0 ARM RSL0 RSLB0 VDDA VSS sl_driver", "XREP0 RSL0 RSLB0 RML VDDA VSS replica_row",
+             "XREP1 VDDA VSS RML VDDA VSS replica_row", "",
+             "* core: bias, detector, replica source, rows 0 and 1",
+             "XCORE IBIAS VREF CLK DONE RML SAE CHGB MLRST ARM SAE_R CHGB_R MLRST_R ARM_R VBP VBC ML0 ML1 MATCH0 MATCH1 VDDA VSS cam_core",
+             "", "* control lines across the rows",
+             "XSAED SAE SAE_R VDDA VSS ctl_driver", "XCHGD CHGB CHGB_R VDDA VSS ctl_driver",
+             "XRSTD MLRST MLRST_R VDDA VSS ctl_driver", "XARMD ARM ARM_R VDDA VSS ctl_driver", "",
+             "* sources and latches of rows 2 to 15 load the bias and control lines",
+             "* Their match lines are held at ground, close to where the rows that miss in two bits or more sit."]
+    for j in range(2, WORDS):
+        deck += [f"XSRC{j} VSS VBP VBC CHGB_R MLRST_R VDDA VSS row_source",
+                 f"XSA{j} VSS VREF SAE_R ARM_R MATCH{j} VDDA VSS sense_latch"]
+    deck += ["", "* flags-latched status at the far end of the sense line",
+             "XSTAT VREF SAE_R ARM_R DONE VDDA VSS sense_status", "", "* wire of the lines along the latch column"]
+    deck += [f"CW{net} {net} VSS {{10.9f*wire}}" for net in ("SAE_R", "CHGB_R", "MLRST_R", "ARM_R", "VBP", "VBC", "VREF", "DONE")]
+    deck += ["", "* VREF decoupling", "XCREF VREF VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31", ".ends model_race", "",
+             f".subckt model_race_rows {lines_sl} {lines_slb} ML0 ML1 VDD VSS",
+             f"XR0 {grounded} {grounded} {lines_sl} {lines_slb} VSS ML0 VDD VSS cam_row",
+             f"XR1 {grounded} {grounded} {lines_sl} {lines_slb} VSS ML1 VDD VSS cam_row",
+             ".ends model_race_rows", ""]
+    deck += analog_sources()
+    deck += ["", "* the macro as the race sees it, its flags loaded as in the harness",
+             f"XDUT CLK {keys} IBIAS VREF {match} DONE VDDA 0 model_race"]
+    deck += [f"CMATCH{j} MATCH{j} 0 5f" for j in range(WORDS)]
+    probes = {"clk_src": "v(CLK_src)", "rml": "v(xdut.rml)", "vref": "v(VREF)", "ml0": "v(xdut.ml0)",
+              "ml1": "v(xdut.ml1)", "i_ml0": "i(v.xdut.vmeter0)", "i_ml1": "i(v.xdut.vmeter1)",
+              "ref0": f"v({latch_net(0, 'ref')})", "ref1": f"v({latch_net(1, 'ref')})", "sae": "v(xdut.sae_r)",
+              "match0": "v(MATCH0)", "match1": "v(MATCH1)", "done": "v(DONE)"}
+    deck += ["", ".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(probes.values()), "run"]
+    deck += [f"let {name} = {probe}" for name, probe in probes.items()]
+    deck += [f"wrdata race.dat {' '.join(probes)}", ".endc", ".end", ""]
+    (ROOT / "benches/model_race.sp").write_text("\n".join(deck))
+
+
+def model_column_bench():
+    """Block deck of the search-line delay: one driver into a column of the array, bit 0 of the search
+    bench's words in its cells, match lines at ground as they are after the reset."""
+    rows = search_rows()
+    rise, fall, end = 2.0, 7.0, 12.0
+    deck = ["CAM model column deck: one search-line driver into a column of the array", f"* {STAMP}",
+            ".include benches/macro.inc", "", "VDDA VDDA 0 {vdd}", "",
+            "* KEY0 through the bench's source resistance, rising and then falling"]
+    schedule = Schedule(start=0.0)
+    deck += schedule.pwl("KEY0", [(0.0, 0), (rise, 1), (fall, 0)], "KEY0")
+    deck += ["", "XSLD0 KEY0 SL0 SLB0 VDDA 0 sl_driver", "", "* the column: cells of every row, word and bit lines low"]
+    deck += [f"XC{j} 0 0 0 SL0 SLB0 0 VDDA 0 cam_cell" for j in range(WORDS)]
+    deck += ["CSLW0 SL0 0 {10.3f*wire}", "CSLBW0 SLB0 0 {10.3f*wire}", "", f".tran 0.005n {end:.1f}n {START}"]
+    deck += [f".ic v(xc{j}.d)={{{word & 1}*vdd}} v(xc{j}.db)={{{1 - (word & 1)}*vdd}}" for j, word in enumerate(rows)]
+    deck += ["", ".control", "set wr_singlescale", "set wr_vecnames", "save v(KEY0_src) v(SL0) v(SLB0)", "run",
+             "let key_src = v(KEY0_src)", "let sl = v(SL0)", "let slb = v(SLB0)", "wrdata column.dat key_src sl slb",
+             ".endc", ".end", ""]
+    (ROOT / "benches/model_column.sp").write_text("\n".join(deck))
 
 
 def search_deck(name, title, stim):
@@ -427,6 +546,8 @@ if __name__ == "__main__":
     function_bench()
     search_bench()
     search_mismatch_bench()
+    model_race_bench()
+    model_column_bench()
     wake_bench()
     energy_bench()
     standby_bench()
