@@ -87,14 +87,23 @@ def start_ngspice(deck, folder):
     return subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT, env=env)
 
 
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def finish_ngspice(process, deck, folder):
-    """Waits for a run and refuses one that failed or printed an error."""
+    """Waits for a run and refuses one that failed or printed an error; returns its CPU seconds, since the
+    children's usage grows by exactly the child reaped here."""
+    before = children_cpu()
     code = process.wait()
+    cpu = children_cpu() - before
     log = (folder / f"{deck.stem}.log").read_text(errors="replace")
     errors = [line for line in log.splitlines() if re.match(r"\s*error", line, re.I)]
     if code or errors:
         tail = "\n".join((errors or log.splitlines())[-10:])
         raise Unusable(f"ngspice failed on {deck.name} (exit {code}), see {folder / deck.stem}.log:\n{tail}")
+    return cpu
 
 
 def prepare(folder):
@@ -135,8 +144,7 @@ def main():
         # the search bench is the long run; the block decks share the second slot
         search = start_ngspice(decks[0], folder)
         try:
-            for deck in decks[1:]:
-                finish_ngspice(start_ngspice(deck, folder), deck, folder)
+            blocks_cpu = sum(finish_ngspice(start_ngspice(deck, folder), deck, folder) for deck in decks[1:])
             race = measure.Waves(folder / "race.dat")
             column = measure.Waves(folder / "column.dat")
             parameters = model_fit.parameters(race, model_fit.race_cycles(RACE_CASES), column, vdd)
@@ -146,19 +154,20 @@ def main():
             search.kill()
             search.wait()
             raise
-        finish_ngspice(search, decks[0], folder)
+        search_cpu = finish_ngspice(search, decks[0], folder)
         figures = measure.search(measure.Waves(folder / "search.dat"), SEARCH_CASES, vdd)
         transistor_delay = next(float(line.split(" = ")[1]) for line in figures if line.startswith("delay_ns = ")) * 1e-9
     except Unusable as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
 
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"delay_error_pct = {100 * (model_delay - transistor_delay) / transistor_delay:.3f}")
     print(f"model_delay_ns = {model_delay * 1e9:.4f}")
     print(f"transistor_delay_ns = {transistor_delay * 1e9:.4f}")
     print("\n".join(model_fit.printed(parameters)))
-    print(f"cpu_s = {children.ru_utime + children.ru_stime:.1f}")
+    print(f"search_cpu_s = {search_cpu:.1f}")
+    print(f"blocks_cpu_s = {blocks_cpu:.1f}")
+    print(f"cpu_s = {children_cpu():.1f}")
     return 0
 
 
