@@ -117,6 +117,13 @@ class RaceFit(unittest.TestCase):
         with self.assertRaises(Unusable):
             self.fit(i_ml1=[(0, 0)])
 
+    def test_clock_edge_missing_or_doubled_fails(self):
+        with self.assertRaises(Unusable):
+            self.fit(clk_src=[(0, VDD), *edge(1, 10.05), *edge(0, 20.05), *edge(1, 30.05)])
+        with self.assertRaises(Unusable):
+            self.fit(clk_src=[(0, VDD), *edge(1, 10.05), *edge(0, 10.3), *edge(1, 10.4), *edge(0, 20.05),
+                              *edge(1, 30.05), *edge(0, 32.05)])
+
     def test_no_forced_sense_fails(self):
         with self.assertRaises(Unusable):
             self.fit(sae=[(0, 0), *edge(0, 14.55), *edge(1, 20.5)])
