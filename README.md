@@ -45,7 +45,8 @@ The macro's figures come from the extracted core (Magic, capacitance only) insid
 the controller co-simulated in Icarus through ngspice's d_cosim, except where the table says schematic.
 They are from `signoff run signoff/cam.toml` and `signoff run signoff/cam_core.toml` as `make check` runs
 them (build/signoff/cam/report.json and build/signoff/cam_core/report.json), on the tree that this README
-describes.
+describes, except the model's row, which is from `signoff sim signoff/cam.toml model` run at each corner
+on its own.
 
 | Row | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
@@ -59,7 +60,7 @@ describes.
 | Energy per search, analog supply | 12 pJ or less | 11.8 pJ | tt, 50 MHz | extracted core |
 | Energy per search, stretch | 6 pJ or less | 11.8 pJ, not met | tt | extracted core |
 | Standby current, clock stopped | 10 uA or less | 0.29 uA | ff_hot | extracted core |
-| Model delay against transistors | within 15% | none, the model is not built | | |
+| Model delay against transistors | within 15% | -0.65% (4.11 ns against 4.14 ns) | ff_hot (worst) | extracted core, model fitted from block decks |
 
 Rows of the project's own, on the same runs:
 
@@ -109,6 +110,9 @@ make check       # builds from source, runs the short tests and signoff on both 
 make crossings   # block benches at the crossings of the supply and temperature ranges (doc/crossings.md)
 ```
 
+The model bench fits the real-valued model at one corner and times it against the search bench, with
+`signoff sim signoff/cam.toml model --corner ss_cold`; doc/model.md describes the model and its fits.
+
 tools/spice_run runs one deck at one corner outside signoff; for the macro's decks it draws and extracts
 the core first, so a hand run simulates what signoff simulates. `make check` runs signoff on the macro's
 configuration and on the core's side by side (tools/run_signoff takes the job counts from the cores and
@@ -118,7 +122,9 @@ On a fresh clone with 8 cores, .ci/run took 45 minutes of wall time and 204 CPU 
 5 minutes, the macro's configuration 18 minutes on 6 jobs, and the core's 40 minutes on 2 jobs, most of
 it the 90 offset samples of the extracted core (about 50 s each). That is over the aim of 30 minutes and
 of 150 CPU minutes, and on a 2-core machine it would come to about 100 minutes; the core's offset bench,
-whose steps run 12 ns each, is the first thing to shorten.
+whose steps run 12 ns each, is the first thing to shorten. The model bench came after that run. It costs
+about 4 CPU minutes a corner, 20 in all, on two simulations at once, and a whole run with it has not been
+timed.
 
 ## Layout of the repository
 
@@ -127,13 +133,14 @@ whose steps run 12 ns each, is the first thing to shorten.
 | spice/ | one subcircuit a file; cam_row, cam_array, replica_row, cam_core and cam_analog are written by tools/gen_netlists.py |
 | layout/ | cam_core.tcl, the Magic script that draws the core, and core_bias.tcl, which it sources for the bias generator and the detector |
 | rtl/ | the controller in SystemVerilog |
-| benches/ | the sign-off decks, their stimulus generator benches/gen_benches.py, and benches/measure.py, which reads the decks' waveforms |
+| model/ | the real-valued model of the macro, cam_macro.sv, and search_tb.sv, which plays a bench's pins on it |
+| benches/ | the sign-off decks, their stimulus generator benches/gen_benches.py, benches/measure.py, which reads the decks' waveforms, and the model bench with its fits (model_bench.py, model_fit.py) and block decks |
 | benches/blocks/ | short benches of single blocks, the latch noise estimate and the missing-VREF bench |
 | benches/logic/ | the controller's self-checking testbench and reset test on the model (model/cam_macro.sv) |
 | signoff/ | the two sign-off configurations, the locked limits and the open items |
 | tests/ | short tests of the measurements and benches; tests/cases holds their inputs, tests/faults the planted faults |
 | tools/ | the netlist generator, the run scripts, the crossings runner and the layout picture |
-| doc/ | the design review table, the core's layout, the crossings record and the notes on design failures |
+| doc/ | the design review table, the core's layout, the model, the crossings record and the notes on design failures |
 
 The leaf blocks in signoff/cam.toml are simulated from spice/, and cam_core from its extracted layout; the
 decks include the levels above them.
