@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""The model bench: fits the model's parameters from block decks at one corner, runs the model on the
-search bench's stimulus and compares its search delay with the transistor search bench's.
-
-Run by signoff as a command bench, once per corner, from the project's root with $SIGNOFF_DIR,
-$SIGNOFF_HEADER, $SIGNOFF_NETLIST and $SIGNOFF_VDD set. Prints "name = number" lines and exits 1 when a
-simulation or a measurement fails.
-"""
+"""Model bench at one corner: fits the model from block decks and times it against the search bench."""
 import os
 import re
 import resource
