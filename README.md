@@ -81,6 +81,16 @@ standby row, read on VDDA, does not count. The sense latch's input-referred nois
 .noise (benches/blocks/latch_noise_tb.sp), 1.1 mV rms at tt and 1.4 mV at ss_cold, beside 6.8 mV of
 offset sigma. Rows not met, with their attempts, and parts not built yet stand in signoff/pending.
 
+The co-simulated controller answers through bridges of 0.2 ns in every bench, while the flow gives
+CLK-to-output delays of up to 1.7 ns at its slow corner (word lines 0.84 ns, BLD 1.66 ns, ADDR, HIT and
+FORCED 1.6 ns). The benches keep 0.2 ns, because those outputs drive only the write path and the system:
+the race takes its edges from CLK through the trip detector, and a write still has the rest of the high
+phase after BLD settles. A function run at ss_cold with bridges of 1.7 ns (`tools/spice_run` on a copy of
+benches/function.sp, 2026-12-22) gave 0 wrong bits in 1406 checks.
+
+The datasheet, doc/datasheet.md, gives the pins, the timing, every figure at each corner with its source,
+the VREF range, the energy and standby split by block and the controller's size.
+
 ## Pins
 
 | Pin | Direction | Description |
