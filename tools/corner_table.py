@@ -18,6 +18,7 @@ FIGURES = [
     ("search", "errors", "Search bench: wrong flags, FORCED, ADDR and HIT", "{:.0f}"),
     ("search", "done_lead_ns", "DONE after the last MATCH edge (ns)", "{:.2f}"),
     ("wake", "errors", "Searches after a gated IBIAS source, wrong", "{:.0f}"),
+    ("wake", "wake_cycles", "Searches flagged after the IBIAS source returns", "{:.0f}"),
     ("model", "delay_error_pct", "Model delay against transistors (%)", "{:+.1f}"),
     ("model", "model_delay_ns", "Model search delay (ns)", "{:.2f}"),
     ("model", "transistor_delay_ns", "Transistor search delay in the model bench (ns)", "{:.2f}"),

@@ -3,9 +3,8 @@
 
 Usage:
   tools/plots.py race RUN_FOLDER OUT.png      race.dat of a tools/vref_sweep.py run at 0.2 V
-  tools/plots.py corners REPORT_JSON OUT.png  report.json of `signoff run signoff/cam.toml`
+  tools/plots.py corners SPEC_FOLDER OUT.png   build/signoff/cam/spec of `signoff run signoff/cam.toml`
 """
-import json
 import pathlib
 import sys
 
@@ -52,21 +51,26 @@ def race(folder, out):
     figure.savefig(out, dpi=90)
 
 
-def corners(report, out):
-    data = json.loads(pathlib.Path(report).read_text())
-    figures = data["figures"]
-    names = ["tt", "ss_cold", "ff_hot", "sf_hot", "fs_cold"]
-    delay = [figures[f"search.delay_ns@{name}"] for name in names]
-    margin = [figures[f"search.margin_mv@{name}"] for name in names]
+def corners(spec, out):
+    sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+    from corner_table import CORNERS, figures_of
+
+    delay, margin = [], []
+    for corner in CORNERS:
+        figures = figures_of(pathlib.Path(spec) / "search" / corner)
+        if "delay_ns" not in figures or "margin_mv" not in figures:
+            raise SystemExit(f"plots: no search figures at {corner} under {spec}")
+        delay.append(figures["delay_ns"])
+        margin.append(figures["margin_mv"])
     figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.2))
-    left.bar(names, delay)
+    left.bar(CORNERS, delay)
     left.axhline(6, color="red", linewidth=1, label="limit 6 ns")
     left.set_ylabel("search delay (ns)")
-    left.legend(fontsize=8)
-    right.bar(names, margin)
+    left.legend(fontsize=8, loc="lower right")
+    right.bar(CORNERS, margin)
     right.axhline(80, color="red", linewidth=1, label="limit 80 mV")
     right.set_ylabel("match-line margin (mV)")
-    right.legend(fontsize=8)
+    right.legend(fontsize=8, loc="lower right")
     for axis in (left, right):
         axis.tick_params(axis="x", labelsize=8)
         axis.grid(alpha=0.3, axis="y")

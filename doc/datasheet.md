@@ -47,9 +47,9 @@ duty cycles were not run.
 |---|---|---|
 | Clock period, as run | 20 ns | every transistor bench |
 | KEY change | at the falling edge, stable until MATCH is valid | search and function benches |
-| WE, WADDR, WDATA setup to the rising edge | 4 ns before the edge is constrained; «setup» ns slack | controller flow, slow corner |
-| WE, WADDR, WDATA hold after the rising edge | 0.5 ns is constrained; «hold» ns slack | controller flow, fast corner |
-| Search delay, last search-line edge to last MATCH edge | «delay range» | search bench, extracted core |
+| WE, WADDR, WDATA arrival | within 4 ns after a rising edge, for the next one (the benches change them at the falling edge) | controller flow, met at both corners |
+| WE, WADDR, WDATA hold | 0.5 ns after the rising edge | controller flow, met at both corners |
+| Search delay, last search-line edge to last MATCH edge | 4.14 ns (ff_hot) to 5.90 ns (ss_cold) | search bench, extracted core |
 | MATCH valid after the falling edge (search-line driver included) | 6.2 ns at ss_cold, worst | search bench at ss_cold |
 | MATCH held | until the sense of the next search | function bench checks it through the high phase |
 | ADDR, HIT, FORCED valid after the rising edge | 1.6 ns at the slow corner | controller flow |
@@ -85,15 +85,48 @@ draw about 90 uA at tt. The bias input keeps drawing IBIAS in either state.
 
 Every row of the specification is judged by `signoff run signoff/cam.toml` on the transistor benches,
 with the drawn core extracted (capacitance only) inside the schematic array, and by
-`signoff run signoff/cam_core.toml` on the drawn core alone. The figures below are from «run».
+`signoff run signoff/cam_core.toml` on the drawn core alone. The figures below are from the run of .ci/run on a fresh clone of commit 126e62a on 2026-12-22 (`make check`, both configurations).
 
-«spec table»
+| Row | Limit | tt | ss_cold | ff_hot | sf_hot | fs_cold | Source |
+|---|---|---|---|---|---|---|---|
+| Function: wrong flags, address and hit bits (1406 checks a run) | 0 | 0 | 0 | 0 | 0 | 0 | extracted core |
+| Search delay (ns) | 6 or less | 4.83 | 5.90 | 4.14 | 5.35 | 5.34 | extracted core |
+| Search delay, stretch goal (ns) | 4 or less | 4.83 | 5.90 | 4.14 | 5.35 | 5.34 | extracted core, not met |
+| Matched minus single-miss ML at the sense (mV) | 80 or more | 534 | 546 | 517 | 569 | 521 | extracted core |
+| Latch offset sigma, 30 samples (mV) | 10 or less | 6.75 (mean +6.1) | | | | | schematic latch on a real row |
+| Latch offset sigma of the drawn core, 30 samples (mV) | 10 or less | 11.0 (mean +5.8) | 8.9 (mean +4.0) | 12.5 (mean +9.2) | | | extracted core, not met |
+| Energy per search, 50 MHz, random keys (pJ) | 12 or less | 11.81 | | | | | extracted core |
+| Energy per search, stretch goal (pJ) | 6 or less | 11.81 | | | | | extracted core, not met |
+| Standby current, clock stopped (uA) | 10 or less | | | 0.29 | | | extracted core |
+| Model search delay against transistors (%) | within 15 | -0.32 | -0.14 | -0.65 | -0.30 | +0.22 | model against extracted core |
+| Controller testbench failures | 0 | 0 | | | | | RTL on the model, 496 checks, 1 listed miss |
+| Controller outputs unknown after the start-up sequence | 0 | 0 | | | | | RTL on the model |
+| Worst setup slack, slow and fast corners, 5% derate (ns) | 0 or more | 0.165 | | | | | controller flow |
+| Worst hold slack, slow and fast corners, 5% derate (ns) | 0 or more | 0.147 | | | | | controller flow |
+| Routing and DRC violations | 0 | 0 | | | | | controller flow |
 
-«corner table»
+The flow rows are the flow's own slow and fast Liberty corners, listed under tt. The core's latch
+offset rows run at tt, ss_cold and ff_hot, the three corners that its configuration holds. The
+latch offset row of the macro drives one schematic sense latch from a real single-miss row, and the
+row of the drawn core bisects both extracted latches of the core with its own bench.
+
+Rows that the project added, on the same run:
+
+| Row | Limit | tt | ss_cold | ff_hot | sf_hot | fs_cold |
+|---|---|---|---|---|---|---|
+| Search bench: wrong flags, FORCED, ADDR and HIT | 0 | 0 | 0 | 0 | 0 | 0 |
+| DONE after the last MATCH edge (ns) | 0 or more | 0.22 | 0.45 | 0.12 | 0.31 | 0.26 |
+| Slowest decision, mean plus 3 sigma, 10 samples (ns) | 6 or less | | 6.67, not met | | | |
+| Its margin, mean minus 3 sigma (mV) | 80 or more | | 504 | | | |
+| Its DONE lead, mean minus 3 sigma (ns) | 0 or more | | 0.34 | | | |
+| Slowest decision with slow devices at 85 C (ns) | 6 or less | | 5.97 (at 85 C) | | | |
+| Its DONE lead at 85 C (ns) | 0 or more | | 0.34 (at 85 C) | | | |
+| Searches after a gated IBIAS source, wrong | 0 | 0 | 0 | 0 | 0 | 0 |
+| Searches after a gated IBIAS source, flagged | | 2 | 2 | 2 | 2 | 2 |
 
 ![Search delay and margin across corners](search_corners.png)
 
-The plot is made by `tools/plots.py corners` from the report of «run».
+The plot is made by `tools/plots.py corners` from the search bench's run folders of the same run.
 
 ## Match-line race
 
@@ -196,10 +229,11 @@ flagged by FORCED, and every search after them is right. Allow two cycles after 
 ## Feedback loops and start-up
 
 No block of the macro closes a linear feedback loop, so no stability row applies. The bias generator is
-a set of current mirrors fed by the IBIAS pin, the cascode bias is a diode-connected stack, and the trip
-detector, the sense latches and the status are clocked comparators with positive feedback that are
-reset every cycle. No block biases itself either, so no start-up row applies. Every current comes from
-IBIAS, which the wake bench covers from a grounded start.
+a set of diode-connected mirrors fed by the IBIAS pin, with a self-cascode for VBC. The trip detector is
+an open-loop two-stage comparator (a mirror-loaded pair and a gain stage) followed by NOR latches. The
+sense latches and the status are StrongARM latches with positive feedback that are reset every cycle.
+No block biases itself either, so no start-up row applies. Every current comes from IBIAS, and the wake
+bench covers a start from a grounded bias source.
 
 ## Controller
 
@@ -209,12 +243,12 @@ with a 5% derate. Its word lines use the kit's clock-gate cell (sky130_fd_sc_hd_
 
 | Figure | Value |
 |---|---|
-| Cells (without taps and fillers) | «cells», 16 of them clock gates and 22 flip-flops |
-| Cell area | «area» um2, on a die of 54.4 um x 54.4 um |
-| Leakage | «leakage» at the fast corner |
-| Worst setup slack, both corners | «setup» ns |
-| Worst hold slack, both corners | «hold» ns |
-| Routing and DRC violations | «violations» |
+| Cells (without taps and fillers) | 141, 16 of them clock gates and 22 flip-flops |
+| Cell area | 1516 um2, on a die of 54.4 um x 54.4 um |
+| Leakage | 1.98 uW at the fast corner (ff, 100 C, 1.95 V), 0.13 nW at the slow one (ss, -40 C, 1.60 V) |
+| Worst setup slack, both corners | 0.165 ns (the word-line limit at the slow corner) |
+| Worst hold slack, both corners | 0.147 ns |
+| Routing and DRC violations, unrouted nets, antenna nets | 0 |
 
 The input delays of the flow come from the transistor search bench: MATCH and DONE arrive at most
 6.3 ns and 6.7 ns after CLK falls (ss_cold), and change at the earliest 0.9 ns and 1.4 ns after CLK
@@ -231,8 +265,32 @@ model/cam_macro.sv is a real-valued SystemVerilog model of the analog array for 
 takes its parameters from block simulations at each corner, and the model bench (`model` in
 signoff/cam.toml) compares its search delay with the transistors at the same corner.
 
-«model table»
+| Corner | Model delay (ns) | Transistor delay (ns) | Error |
+|---|---|---|---|
+| tt | 4.81 | 4.83 | -0.32% |
+| ss_cold | 5.90 | 5.90 | -0.14% |
+| ff_hot | 4.11 | 4.14 | -0.65% |
+| sf_hot | 5.33 | 5.35 | -0.30% |
+| fs_cold | 5.35 | 5.34 | +0.22% |
+
+The fitted parameters at each corner (row current, C_ML, stack resistance, replica rate, driver,
+detector and latch delays) are printed by the bench and kept in its run folder, never in the
+repository. doc/model.md gives the equations and how each parameter is fitted. The controller
+testbench runs the model at its design values.
 
 ## Open items
 
-«open items»
+These stand in signoff/pending, each with its reason and attempts:
+
+| Item | Figure | Limit |
+|---|---|---|
+| Latch offset sigma of the drawn core (cam_core's own row) | 12.5 mV at ff_hot | 10 mV |
+| Slowest decision under mismatch, mean plus 3 sigma, 10 samples at ss_cold (a row of the project's own) | 6.67 ns | 6 ns |
+| Search delay, stretch goal | 5.90 ns at ss_cold | 4 ns |
+| Energy per search, stretch goal | 11.81 pJ at tt | 6 pJ |
+| A search with VREF below its range flagged by FORCED | not flagged | |
+
+The drawn core's wiring is what both unmet rows have in common. On the schematic the latch offset
+sigma was 6.8 mV and the slowest decision 4.65 ns, and a larger latch input pair or faster core stages
+each close one row but put the search energy over its 12 pJ limit. A tighter core layout, with shorter
+sense and arm lines and smaller latch nodes, is the fix that helps all three.
