@@ -45,8 +45,7 @@ The macro's figures come from the extracted core (Magic, capacitance only) insid
 the controller co-simulated in Icarus through ngspice's d_cosim, except where the table says schematic.
 They are from `signoff run signoff/cam.toml` and `signoff run signoff/cam_core.toml` as `make check` runs
 them (build/signoff/cam/report.json and build/signoff/cam_core/report.json), on the tree that this README
-describes, except the model's row, which is from `signoff sim signoff/cam.toml model` run at each corner
-on its own.
+describes. That run is the fresh-clone run of .ci/run on commit 126e62a (2026-12-22).
 
 | Row | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
@@ -56,18 +55,23 @@ on its own.
 | Search delay, stretch | 4 ns or less | 5.90 ns, not met | ss_cold | extracted core |
 | Matched minus single-miss ML at the sense | 80 mV or more | 517 mV | ff_hot (worst) | extracted core |
 | Latch offset sigma, untrimmed, 30 samples | 10 mV or less | 6.8 mV (mean +6.1 mV) | tt | schematic latch on a real row |
-| Core latch offset sigma, 30 samples | 10 mV or less | 12.4 mV, not met | ff_hot (worst) | extracted core |
+| Core latch offset sigma, 30 samples | 10 mV or less | 12.5 mV, not met (11.0 mV at tt) | ff_hot (worst) | extracted core |
 | Energy per search, analog supply | 12 pJ or less | 11.8 pJ | tt, 50 MHz | extracted core |
 | Energy per search, stretch | 6 pJ or less | 11.8 pJ, not met | tt | extracted core |
 | Standby current, clock stopped | 10 uA or less | 0.29 uA | ff_hot | extracted core |
-| Model delay against transistors | within 15% | -0.65% (4.11 ns against 4.14 ns) | ff_hot (worst) | extracted core, model fitted from block decks |
+| Model delay against transistors | within 15% | -0.65% (4.11 ns against 4.14 ns) | ff_hot (worst) | model fitted from block decks of the extracted core |
+| Controller testbench failures, 496 checks | 0 | 0, and 1 listed miss (VREF at 0 V is not flagged) | | RTL on the model |
+| Controller outputs unknown after start-up | 0 | 0 | | RTL on the model |
+| Flow setup slack, slow and fast, 5% derate | 0 ns or more | 0.165 ns | slow | controller flow |
+| Flow hold slack, slow and fast, 5% derate | 0 ns or more | 0.147 ns | slow | controller flow |
+| Flow violations after routing | 0 | 0 | | controller flow |
 
 Rows of the project's own, on the same runs:
 
 | Row | Limit | Figure | Corner |
 |---|---|---|---|
 | Every flag, FORCED, ADDR and HIT of the search bench, forced sense reads its match lines | 0 | 0 | all five |
-| DONE after the last MATCH edge | 0 ns or more | 0.03 ns (ff_hot) to 0.22 ns | all five |
+| DONE after the last MATCH edge | 0 ns or more | 0.12 ns (ff_hot) to 0.45 ns | all five |
 | Slowest decision, mean plus 3 sigma, 10 samples | 6 ns or less | 6.67 ns, not met | ss_cold |
 | Its margin, mean minus 3 sigma | 80 mV or more | 504 mV | ss_cold |
 | Searches after a gated IBIAS source, right or flagged | 0 wrong | 0, the first 2 flagged | all five |
@@ -80,6 +84,14 @@ FORCED; with the source on, the bias input draws 9.97 uA from the IBIAS pin in s
 standby row, read on VDDA, does not count. The sense latch's input-referred noise is an estimate from
 .noise (benches/blocks/latch_noise_tb.sp), 1.1 mV rms at tt and 1.4 mV at ss_cold, beside 6.8 mV of
 offset sigma. Rows not met, with their attempts, and parts not built yet stand in signoff/pending.
+
+Four planted faults, each a patch that signoff applies to a copy of the project (tests/faults), were
+caught in that run. The search-line driver with its two outputs exchanged gave 29 wrong bits in the
+search bench at every corner. The replica source with its mirror devices at the enable switch's width,
+which slows the replica rate that the model fits, took the slowest decision with slow devices at 85 C to
+6.72 ns (the core is redrawn from the patched netlist, so LVS still matches). A word-line enable
+registered at the rising edge instead of latched gave 162 failures in the controller testbench, and a
+missing via on the core's reference line failed LVS of cam_core.
 
 The co-simulated controller answers through bridges of 0.2 ns in every bench, while the flow gives
 CLK-to-output delays of up to 1.7 ns at its slow corner (word lines 0.84 ns, BLD 1.66 ns, ADDR, HIT and
@@ -130,13 +142,14 @@ the core first, so a hand run simulates what signoff simulates. `make check` run
 configuration and on the core's side by side (tools/run_signoff takes the job counts from the cores and
 the memory); .ci/run calls it and prints signoff/pending, each stage's time and the CPU time.
 
-On a fresh clone with 8 cores, .ci/run took 45 minutes of wall time and 204 CPU minutes: the short tests
-5 minutes, the macro's configuration 18 minutes on 6 jobs, and the core's 40 minutes on 2 jobs, most of
-it the 90 offset samples of the extracted core (about 50 s each). That is over the aim of 30 minutes and
-of 150 CPU minutes, and on a 2-core machine it would come to about 100 minutes; the core's offset bench,
-whose steps run 12 ns each, is the first thing to shorten. The model bench came after that run. It costs
-about 4 CPU minutes a corner, 20 in all, on two simulations at once, and a whole run with it has not been
-timed.
+On a fresh clone of commit 126e62a with 8 cores and an empty HOME, .ci/run took 39 minutes of wall time
+and 190 CPU minutes (187 user, 3 system): the short tests 3.5 minutes, then both configurations side by
+side, the macro's on 6 jobs (35 minutes, of which the planted faults took 11) and the core's on 2. Read from
+the run folders, the function bench takes about 44 CPU minutes over its five corners, the core's 90 offset
+samples 27 (about 18 s each, since their time step went from 5 ps to 20 ps), the model bench 26, the
+search bench 20, the fault that swaps the search-line outputs 19 (five search runs), the wake bench 18,
+the one-search mismatch deck 13 and the schematic latch's offset samples 10. That is over the aim of
+30 minutes and of 150 CPU minutes. On a 2-core machine it would come to about 95 minutes.
 
 ## Layout of the repository
 
