@@ -53,7 +53,8 @@ CMATCH match 0 {10f*wire}
 
 .control
 * Only alter and tran step the input: a reset would draw the kit's mismatch terms again, so every
-* step would see a different latch.
+* step would see a different latch. A 10 ps time step gives the offset of a 5 ps one within 0.05 mV
+* in two thirds of the time, while 20 ps moved it by 0.3 mV.
 save v(vdd) v(match)
 let low = -0.1
 let high = 0.1
@@ -61,13 +62,13 @@ let resolved = 0
 
 * ends of the range
 alter vstep dc = low
-tran 5p 6.5n
+tran 10p 6.5n
 let flag = v(match)[length(v(match)) - 1] / v(vdd)[0]
 set flag_low = "$&flag"
 setplot const
 destroy all
 alter vstep dc = high
-tran 5p 6.5n
+tran 10p 6.5n
 let flag = v(match)[length(v(match)) - 1] / v(vdd)[0]
 set flag_high = "$&flag"
 setplot const
@@ -95,7 +96,7 @@ let counted = 0
 repeat 14
   let middle = (low + high) / 2
   alter vstep dc = middle
-  tran 5p 6.5n
+  tran 10p 6.5n
   let flag = v(match)[length(v(match)) - 1] / v(vdd)[0]
   set flag_middle = "$&flag"
   setplot const

@@ -86,8 +86,8 @@ standby row, read on VDDA, does not count. The sense latch's input-referred nois
 offset sigma. Rows not met, with their attempts, and parts not built yet stand in signoff/pending.
 
 Four planted faults, each a patch that signoff applies to a copy of the project (tests/faults), were
-caught in that run. The search-line driver with its two outputs exchanged gave 29 wrong bits in the
-search bench at every corner. The replica source with its mirror devices at the enable switch's width,
+caught. The sense latch with its tail device at the status dummy's quarter width (drawn in the core
+too) let DONE rise 0.18 ns before the last flag with slow devices at 85 C. The replica source with its mirror devices at the enable switch's width,
 which slows the replica rate that the model fits, took the slowest decision with slow devices at 85 C to
 6.72 ns (the core is redrawn from the patched netlist, so LVS still matches). A word-line enable
 registered at the rising edge instead of latched gave 162 failures in the controller testbench, and a
