@@ -45,7 +45,7 @@ The macro's figures come from the extracted core (Magic, capacitance only) insid
 the controller co-simulated in Icarus through ngspice's d_cosim, except where the table says schematic.
 They are from `signoff run signoff/cam.toml` and `signoff run signoff/cam_core.toml` as `make check` runs
 them (build/signoff/cam/report.json and build/signoff/cam_core/report.json), on the tree that this README
-describes. That run is the fresh-clone run of .ci/run on commit 126e62a (2026-12-22).
+describes. That run is the fresh-clone run of .ci/run on commit 7fa0deb (2026-12-22).
 
 | Row | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
@@ -54,7 +54,7 @@ describes. That run is the fresh-clone run of .ci/run on commit 126e62a (2026-12
 | Search delay, search-line edge to last flag | 6 ns or less | 5.90 ns | ss_cold (worst) | extracted core |
 | Search delay, stretch | 4 ns or less | 5.90 ns, not met | ss_cold | extracted core |
 | Matched minus single-miss ML at the sense | 80 mV or more | 517 mV | ff_hot (worst) | extracted core |
-| Latch offset sigma, untrimmed, 30 samples | 10 mV or less | 6.8 mV (mean +6.1 mV) | tt | schematic latch on a real row |
+| Latch offset sigma, untrimmed, 30 samples | 10 mV or less | 6.78 mV (mean +6.1 mV) | tt | schematic latch on a real row |
 | Core latch offset sigma, 30 samples | 10 mV or less | 12.5 mV, not met (11.0 mV at tt) | ff_hot (worst) | extracted core |
 | Energy per search, analog supply | 12 pJ or less | 11.8 pJ | tt, 50 MHz | extracted core |
 | Energy per search, stretch | 6 pJ or less | 11.8 pJ, not met | tt | extracted core |
@@ -86,12 +86,12 @@ standby row, read on VDDA, does not count. The sense latch's input-referred nois
 offset sigma. Rows not met, with their attempts, and parts not built yet stand in signoff/pending.
 
 Four planted faults, each a patch that signoff applies to a copy of the project (tests/faults), were
-caught. The sense latch with its tail device at the status dummy's quarter width (drawn in the core
-too) let DONE rise 0.18 ns before the last flag with slow devices at 85 C. The replica source with its mirror devices at the enable switch's width,
-which slows the replica rate that the model fits, took the slowest decision with slow devices at 85 C to
-6.72 ns (the core is redrawn from the patched netlist, so LVS still matches). A word-line enable
-registered at the rising edge instead of latched gave 162 failures in the controller testbench, and a
-missing via on the core's reference line failed LVS of cam_core.
+caught in that run. The sense latch with its tail device at the status dummy's quarter width (the core
+is redrawn from the patched netlist, so LVS still matches) let DONE rise 0.18 ns before the last flag
+with slow devices at 85 C. The replica source with its mirror devices at the enable switch's width,
+which slows the replica rate that the model fits, took the slowest decision there to 6.72 ns. A
+word-line enable registered at the rising edge instead of latched gave 162 failures in the controller
+testbench, and a missing via on the core's reference line failed LVS of cam_core.
 
 The co-simulated controller answers through bridges of 0.2 ns in every bench, while the flow gives
 CLK-to-output delays of up to 1.7 ns at its slow corner (word lines 0.84 ns, BLD 1.66 ns, ADDR, HIT and
@@ -142,14 +142,13 @@ the core first, so a hand run simulates what signoff simulates. `make check` run
 configuration and on the core's side by side (tools/run_signoff takes the job counts from the cores and
 the memory); .ci/run calls it and prints signoff/pending, each stage's time and the CPU time.
 
-On a fresh clone of commit 126e62a with 8 cores and an empty HOME, .ci/run took 39 minutes of wall time
-and 190 CPU minutes (187 user, 3 system): the short tests 3.5 minutes, then both configurations side by
-side, the macro's on 6 jobs (35 minutes, of which the planted faults took 11) and the core's on 2. Read from
-the run folders, the function bench takes about 44 CPU minutes over its five corners, the core's 90 offset
-samples 27 (about 18 s each, since their time step went from 5 ps to 20 ps), the model bench 26, the
-search bench 20, the fault that swaps the search-line outputs 19 (five search runs), the wake bench 18,
-the one-search mismatch deck 13 and the schematic latch's offset samples 10. That is over the aim of
-30 minutes and of 150 CPU minutes. On a 2-core machine it would come to about 95 minutes.
+On a fresh clone of commit 7fa0deb with 8 cores and an empty HOME, .ci/run took 24 minutes of wall time
+and 145 CPU minutes (142 user, 3 system): the short tests 2.5 minutes, then both configurations side by
+side, the macro's on 6 jobs (21 minutes, of which the planted faults took 1) and the core's on 2. Read
+from the run folders, the function bench takes about 38 CPU minutes over its five corners, the core's 90
+offset samples 26, the model bench 20, the search bench 18, the wake bench 15, the one-search mismatch
+deck 11 and the schematic latch's offset samples 6. On a 2-core machine it would come to about 75
+minutes.
 
 ## Layout of the repository
 

@@ -85,7 +85,7 @@ draw about 90 uA at tt. The bias input keeps drawing IBIAS in either state.
 
 Every row of the specification is judged by `signoff run signoff/cam.toml` on the transistor benches,
 with the drawn core extracted (capacitance only) inside the schematic array, and by
-`signoff run signoff/cam_core.toml` on the drawn core alone. The figures below are from the run of .ci/run on a fresh clone of commit 126e62a on 2026-12-22 (`make check`, both configurations).
+`signoff run signoff/cam_core.toml` on the drawn core alone. The figures below are from the run of .ci/run on a fresh clone of commit 7fa0deb on 2026-12-22 (`make check`, both configurations).
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_hot | fs_cold | Source |
 |---|---|---|---|---|---|---|---|
@@ -93,7 +93,7 @@ with the drawn core extracted (capacitance only) inside the schematic array, and
 | Search delay (ns) | 6 or less | 4.83 | 5.90 | 4.14 | 5.35 | 5.34 | extracted core |
 | Search delay, stretch goal (ns) | 4 or less | 4.83 | 5.90 | 4.14 | 5.35 | 5.34 | extracted core, not met |
 | Matched minus single-miss ML at the sense (mV) | 80 or more | 534 | 546 | 517 | 569 | 521 | extracted core |
-| Latch offset sigma, 30 samples (mV) | 10 or less | 6.75 (mean +6.1) | | | | | schematic latch on a real row |
+| Latch offset sigma, 30 samples (mV) | 10 or less | 6.78 (mean +6.1) | | | | | schematic latch on a real row |
 | Latch offset sigma of the drawn core, 30 samples (mV) | 10 or less | 11.0 (mean +5.8) | 8.9 (mean +4.0) | 12.5 (mean +9.2) | | | extracted core, not met |
 | Energy per search, 50 MHz, random keys (pJ) | 12 or less | 11.81 | | | | | extracted core |
 | Energy per search, stretch goal (pJ) | 6 or less | 11.81 | | | | | extracted core, not met |
@@ -172,8 +172,11 @@ it works from 0.10 V to 0.35 V, and at ss_cold the search delay passes 6 ns betw
 With VREF missing (0 V) the replica trips as soon as the sources start, every latch decides on its own
 offset, and most rows flag, the all-miss key included. The macro still fires exactly one sense per search
 and none in the high phase (benches/blocks/vref_missing_tb.sp), and the first search after VREF returns
-is right. Such a search is not flagged by FORCED, because the status still sets DONE. This is the one
-case of the controller testbench that stands as a listed miss (see Open items).
+is right. Such a search is not flagged by FORCED, because the status still sets DONE, so a system
+must keep VREF within its range. This is the one case of the controller testbench that stands as a
+listed miss (see Open items). A status dummy that compares a single-miss replica line with VREF flags
+it, but it cost 0.36 pJ a search and 40 ps of search delay that the macro does not have (the note
+"Status: flagging a search with VREF below its range cost too much energy").
 
 ## Energy and standby
 
