@@ -24,15 +24,7 @@ module cam_ctrl_reset_tb;
     logic [3:0]  ADDR;
     logic        HIT;
 
-    cam_ctrl controller (
-        .CLK(CLK), .WE(WE), .WADDR(WADDR), .WDATA(WDATA), .MATCH(MATCH), .DONE(DONE),
-        .WL(WL), .BLD(BLD), .FORCED(FORCED), .ADDR(ADDR), .HIT(HIT)
-    );
-
-    cam_macro macro (
-        .CLK(CLK), .KEY(KEY), .WL(WL), .BLD(BLD), .VREF(VREF), .IBIAS(IBIAS),
-        .MATCH(MATCH), .DONE(DONE)
-    );
+    cam_system system (.*);
 
     function automatic int unknown_bits(input logic [37:0] outputs);
         unknown_bits = 0;
@@ -48,18 +40,18 @@ module cam_ctrl_reset_tb;
     initial begin
         // The model gives its phase state a value where it is declared. It is set back to unknown
         // here, before any edge, because no state of the macro is known at power-up.
-        macro.charging = 1'bx;
-        macro.sensed = 1'bx;
-        macro.reset = 1'bx;
+        system.macro.charging = 1'bx;
+        system.macro.sensed = 1'bx;
+        system.macro.reset = 1'bx;
 
         // every register and latch must start unknown, or the test would prove nothing
         #0.001;
-        if (macro.charging !== 1'bx || macro.sensed !== 1'bx || macro.reset !== 1'bx || DONE !== 1'bx ||
+        if (system.macro.charging !== 1'bx || system.macro.sensed !== 1'bx || system.macro.reset !== 1'bx || DONE !== 1'bx ||
             FORCED !== 1'bx || HIT !== 1'bx || ADDR !== 4'bx || BLD !== 16'bx || MATCH !== 16'bx ||
-            macro.sl !== 16'bx)
+            system.macro.sl !== 16'bx)
             $fatal(1, "a register or latch starts known");
         for (int row = 0; row < 16; row++)
-            if (macro.word[row] !== 16'bx)
+            if (system.macro.word[row] !== 16'bx)
                 $fatal(1, "word %0d of the model starts known", row);
         #(HOLD_NS - 0.001);
 

@@ -24,15 +24,7 @@ module cam_ctrl_tb;
     logic [3:0]  ADDR;
     logic        HIT;
 
-    cam_ctrl controller (
-        .CLK(CLK), .WE(WE), .WADDR(WADDR), .WDATA(WDATA), .MATCH(MATCH), .DONE(DONE),
-        .WL(WL), .BLD(BLD), .FORCED(FORCED), .ADDR(ADDR), .HIT(HIT)
-    );
-
-    cam_macro macro (
-        .CLK(CLK), .KEY(KEY), .WL(WL), .BLD(BLD), .VREF(VREF), .IBIAS(IBIAS),
-        .MATCH(MATCH), .DONE(DONE)
-    );
+    cam_system system (.*);
 
     logic [15:0] words [16];
 
