@@ -10,7 +10,7 @@ import pathlib
 import re
 import sys
 
-CORNERS = ["tt", "ss_cold", "ff_hot", "sf_hot", "fs_cold"]
+from corners import CORNERS
 FIGURES = [
     ("function", "errors", "Function: wrong flags, address and hit bits", "{:.0f}"),
     ("search", "delay_ns", "Search delay (ns)", "{:.2f}"),

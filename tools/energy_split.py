@@ -13,8 +13,8 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
+from corners import CORNER_VDD  # noqa: E402
 
-CORNER_VDD = {"tt": 1.8, "ss_cold": 1.62, "ff_hot": 1.98, "sf_hot": 1.62, "fs_cold": 1.62}
 
 # instance name prefix, meter, block group
 GROUPS = [
@@ -71,7 +71,7 @@ def metered(netlist):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("bench", choices=["energy", "standby"])
-    parser.add_argument("--corner")
+    parser.add_argument("--corner", choices=sorted(CORNER_VDD))
     args = parser.parse_args()
     corner = args.corner or {"energy": "tt", "standby": "ff_hot"}[args.bench]
 

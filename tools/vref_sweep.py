@@ -11,8 +11,9 @@ import re
 import subprocess
 import sys
 
+from corners import CORNER_VDD
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CORNER_VDD = {"tt": 1.8, "ss_cold": 1.62, "ff_hot": 1.98, "sf_hot": 1.62, "fs_cold": 1.62}
 FIGURES = ("errors", "delay_ns", "margin_mv")
 
 
