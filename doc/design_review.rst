@@ -214,14 +214,16 @@ Review of the whole macro at typical
      - With the clock stopped high, the bias and detector draw about 89 uA at tt.
      - minor
      - The pin table states that a stopped clock is held low.
-     - README pins table.
+     - README pins table; the datasheet's pins and its section on a stopped clock.
    * - M3
      - With VREF at 0 V the detector pulsed SAE three or four times in every high phase.
      - minor
      - SAE is the NOR of the latch and MLRST, so restore gates it off. A balanced status dummy then
        stalled the reset with VREF at 0 V; it now takes either decision and has a small skew.
      - benches/blocks/vref_missing_tb.sp in make crossings: no SAE in restore and DONE in every search,
-       at every crossing.
+       at every crossing. The datasheet gives the VREF range, 0.10 V to 0.20 V at every corner, from the
+       search bench swept by tools/vref_sweep.py. Such a search is not flagged by FORCED: a listed miss
+       of the controller testbench and an open item in signoff/pending.
    * - M4
      - search.sp and standby.sp claimed the detector starts tripped but set the armed state, so each run
        made a stray search at t = 0.
