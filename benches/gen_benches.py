@@ -246,7 +246,8 @@ def stopped_state(flags=0):
     latched, and each row's latch holding its flag (flags, a mask of rows)."""
     lines = [".ic v(IBIAS)=0.75",
              f".ic v({core_net('xdet', 'q')})={{vdd}} v({core_net('xdet', 'qb')})=0",
-             ".ic v(xdut.xstat.missed)={vdd} v(xdut.xstat.matched)=0 v(xdut.xstat.q)={vdd} v(xdut.xstat.q_b)=0"]
+             ".ic v(xdut.xstat.missed)={vdd} v(xdut.xstat.matched)=0 v(xdut.xstat.q)={vdd} v(xdut.xstat.q_b)=0",
+             ".ic v(xdut.xstat.d)={vdd} v(xdut.xstat.d_b)=0"]
     for j in range(WORDS):
         bit = flags >> j & 1
         levels = {"matched": bit, "missed": 1 - bit, "q": bit, "q_b": 1 - bit}
@@ -428,7 +429,7 @@ def model_race_bench():
              "XRSLD0 ARM RSL0 RSLB0 VDDA VSS sl_driver", "XREP0 RSL0 RSLB0 RML VDDA VSS replica_row",
              "XREP1 VDDA VSS RML VDDA VSS replica_row", "",
              "* core: bias, detector, replica source, rows 0 and 1",
-             "XCORE IBIAS VREF CLK DONE RML SAE CHGB MLRST ARM SAE_R CHGB_R MLRST_R ARM_R VBP VBC ML0 ML1 MATCH0 MATCH1 VDDA VSS cam_core",
+             "XCORE IBIAS VREF CLK DECIDED RML SAE CHGB MLRST ARM SAE_R CHGB_R MLRST_R ARM_R VBP VBC ML0 ML1 MATCH0 MATCH1 VDDA VSS cam_core",
              "", "* control lines across the rows",
              "XSAED SAE SAE_R VDDA VSS ctl_driver", "XCHGD CHGB CHGB_R VDDA VSS ctl_driver",
              "XRSTD MLRST MLRST_R VDDA VSS ctl_driver", "XARMD ARM ARM_R VDDA VSS ctl_driver", "",
@@ -438,8 +439,9 @@ def model_race_bench():
         deck += [f"XSRC{j} VSS VBP VBC CHGB_R MLRST_R VDDA VSS row_source",
                  f"XSA{j} VSS VREF SAE_R ARM_R MATCH{j} VDDA VSS sense_latch"]
     deck += ["", "* flags-latched status at the far end of the sense line",
-             "XSTAT VREF SAE_R ARM_R DONE VDDA VSS sense_status", "", "* wire of the lines along the latch column"]
-    deck += [f"CW{net} {net} VSS {{10.9f*wire}}" for net in ("SAE_R", "CHGB_R", "MLRST_R", "ARM_R", "VBP", "VBC", "VREF", "DONE")]
+             "XSTAT VREF SAE_R ARM_R DECIDED DONE VDDA VSS sense_status", "", "* wire of the lines along the latch column"]
+    deck += [f"CW{net} {net} VSS {{10.9f*wire}}" for net in ("SAE_R", "CHGB_R", "MLRST_R", "ARM_R", "VBP", "VBC", "VREF", "DECIDED")]
+    deck += ["CWDONE DONE VSS {2f*wire}"]
     deck += ["", "* VREF decoupling", "XCREF VREF VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31", ".ends model_race", "",
              f".subckt model_race_rows {lines_sl} {lines_slb} ML0 ML1 VDD VSS",
              f"XR0 {grounded} {grounded} {lines_sl} {lines_slb} VSS ML0 VDD VSS cam_row",

@@ -219,11 +219,14 @@ Review of the whole macro at typical
      - With VREF at 0 V the detector pulsed SAE three or four times in every high phase.
      - minor
      - SAE is the NOR of the latch and MLRST, so restore gates it off. A balanced status dummy then
-       stalled the reset with VREF at 0 V; it now takes either decision and has a small skew.
-     - benches/blocks/vref_missing_tb.sp in make crossings: no SAE in restore and DONE in every search,
-       at every crossing. The datasheet gives the VREF range, 0.10 V to 0.20 V at every corner, from the
-       search bench swept by tools/vref_sweep.py. Such a search is not flagged by FORCED: a listed miss
-       of the controller testbench and an open item in signoff/pending.
+       stalled the reset with VREF at 0 V; it now has a skew towards VREF, DECIDED (either decision)
+       releases the reset, and DONE rises only on a decided miss, so a search with VREF at 0 V is
+       flagged by FORCED.
+     - benches/blocks/vref_missing_tb.sp in make crossings: no SAE in restore, one in every search,
+       DECIDED in every search and DONE low, at every crossing; benches/blocks/status_threshold_tb.sp
+       for the dummy's threshold. The datasheet gives the VREF range, 0.10 V to 0.20 V at every corner,
+       from the search bench swept by tools/vref_sweep.py. The controller testbench checks the search
+       with VREF at 0 V, and tests/test_logic_bench.sh plants a model whose DONE ignores VREF.
    * - M4
      - search.sp and standby.sp claimed the detector starts tripped but set the armed state, so each run
        made a stray search at t = 0.

@@ -3,7 +3,9 @@
 // where R is the stack resistance over the number of missing bits, and the replica line charges at
 // REPLICA_RATIO times the row rate until it crosses VREF plus the detector's offset. The latches then
 // compare every match line with VREF plus their offset and flip after a regenerative delay, which
-// differs for a rising and a falling flag.
+// differs for a rising and a falling flag. The status dummy compares VREF with ground: it marks the
+// flags latched once the slowest has decided, and it raises DONE only when VREF is above its threshold,
+// so a search with VREF missing or far below its range is flagged as forced.
 // Parameters have design values here and are replaced by fitted ones through plusargs (+i_row=...).
 
 `timescale 1ns / 1ps
@@ -38,7 +40,8 @@ module cam_macro (
     real tau_latch     = 0.05;    // regeneration time constant
     real d_status      = 0.10;    // last MATCH to DONE
     real d_clear       = 0.30;    // CLK fall to DONE low
-    real d_reset       = 0.50;    // CLK rise (with DONE) to discharged match lines
+    real d_reset       = 0.50;    // CLK rise (with the status decided) to discharged match lines
+    real v_status      = 0.04;    // VREF below which the status dummy decides a match and DONE stays low
 
     localparam real IBIAS_NOMINAL = 10e-6;
     localparam real STEP = 0.005;  // ns
@@ -63,6 +66,7 @@ module cam_macro (
         void'($value$plusargs("d_status=%f", d_status));
         void'($value$plusargs("d_clear=%f", d_clear));
         void'($value$plusargs("d_reset=%f", d_reset));
+        void'($value$plusargs("v_status=%f", v_status));
     end
 
     // stored words, written while the word line is high
@@ -88,16 +92,18 @@ module cam_macro (
     logic charging = 1'b0;
     logic sensed   = 1'b1;
     logic reset    = 1'b0;
+    logic decided;                 // the status dummy has decided, either way
 
     always @(negedge CLK) begin
         sensed <= #(d_start) 1'b0;
         charging <= #(d_start) 1'b1;
+        decided <= #(d_clear) 1'b0;
         DONE <= #(d_clear) 1'b0;
     end
 
-    // MLRST = CLK and DONE
-    always @(posedge CLK or posedge DONE)
-        if (CLK && DONE)
+    // MLRST = CLK and decided
+    always @(posedge CLK or posedge decided)
+        if (CLK && decided)
             reset <= #(d_reset) 1'b1;
 
     always @(negedge CLK)
@@ -188,7 +194,9 @@ module cam_macro (
             if (decision_delay[row] > last_delay)
                 last_delay = decision_delay[row];
         end
-        DONE <= #(last_delay + d_status) 1'b1;
+        decided <= #(last_delay + d_status) 1'b1;
+        if (VREF > v_status)
+            DONE <= #(last_delay + d_status) 1'b1;
     end
 
 endmodule

@@ -63,8 +63,8 @@ mkdir -p build/test_logic
 known highest tests/cases/ctrl_highest.patch 7 0
 known bit_lines_on_write tests/cases/ctrl_bit_lines_on_write.patch 0 16
 
-# A model that holds DONE low with VREF at 0 V makes the listed miss pass, which counts as 1 failure.
-known vref_low_flagged tests/cases/model_vref_low_status.patch 1 0
+# A model whose status raises DONE whatever VREF is leaves the search with VREF at 0 V unflagged.
+known done_without_vref tests/cases/model_done_without_vref.patch 1 0
 
 copy=$(copy_of missing_figure)
 sed -i '/unknown_outputs = /d' "$copy/benches/logic/cam_ctrl_reset_tb.sv"

@@ -148,11 +148,13 @@ BENCHES = [
     Bench(
         "vref_missing", "benches/blocks/vref_missing_tb.sp",
         "trip_detector and sense_status with the sense reference at 0 V, in the whole macro",
-        figures=["sae_in_restore_v", "done_lowest_v"],
-        shown=["sae_in_restore_v", "done_lowest_v"],
+        figures=["sae_in_restore_v", "sae_lowest_v", "decided_lowest_v", "done_highest_v"],
+        shown=["sae_in_restore_v", "done_highest_v"],
         checks=[
             Check("sae_in_restore_v", "max", lambda vdd: 0.1 * vdd, "bench: no sense pulse in restore", scale=0),
-            Check("done_lowest_v", "min", lambda vdd: 0.9 * vdd, "bench: every search marks its flags latched", scale=0),
+            Check("sae_lowest_v", "min", lambda vdd: 0.9 * vdd, "bench: one sense in every search", scale=0),
+            Check("decided_lowest_v", "min", lambda vdd: 0.9 * vdd, "bench: the status decides in every search", scale=0),
+            Check("done_highest_v", "max", lambda vdd: 0.1 * vdd, "bench: DONE stays low, so every search is flagged", scale=0),
         ],
         needs="build/rtl/cam_ctrl.vvp",
         minutes=30),

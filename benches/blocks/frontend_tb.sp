@@ -39,7 +39,7 @@ CVREF vref 0 2p
 
 * bias and detector
 XBIAS ibias en vbp vbc vbt vddb 0 bias_gen
-XDET rml vref vbt clk done biasen sae chgbd mlrstd arm vddt 0 trip_detector
+XDET rml vref vbt clk decided biasen sae chgbd mlrstd arm vddt 0 trip_detector
 CBP vbp 0 {20f*wire}
 CBC vbc 0 {20f*wire}
 
@@ -55,8 +55,10 @@ CSAE saeo 0 {150f*wire}
 CARM armo 0 {150f*wire}
 
 * flags-latched status on the far end of the buffered sense and arm lines, as across the rows
-XSTAT vref saeo armo done vddst 0 sense_status
-CDONE done 0 {10.9f*wire}
+* DECIDED back to the detector along the column, DONE to the controller's pin
+XSTAT vref saeo armo decided done vddst 0 sense_status
+CDECIDED decided 0 {10.9f*wire}
+CDONE done 0 {2f*wire}
 
 * replica, two units into two rows' load; its detector gate is the extra load
 XREP rml vbp vbc chgb mlrst vdds 0 replica_source

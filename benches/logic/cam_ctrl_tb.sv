@@ -49,28 +49,10 @@ module cam_ctrl_tb;
 
     int failures = 0;
     int checks = 0;
-    int listed = 0;
-
-    // Listed misses are printed and not counted, each for one check of one case alone. A listed
-    // miss that no longer fails is counted, so that the list is kept true.
-    localparam string VREF_CASE = "search with VREF at 0 V";
-
-    function automatic string listed_reason(input string name, input string quantity);
-        if (name == VREF_CASE && quantity == "FORCED")
-            return "VREF at 0 V trips the replica at once, the latches decide on offset and DONE still rises";
-        return "";
-    endfunction
 
     task automatic mismatch(input string name, input string quantity, input string detail);
-        string reason;
-        reason = listed_reason(name, quantity);
-        if (reason != "") begin
-            listed++;
-            $display("listed miss: %s: %s (%s)", name, detail, reason);
-        end else begin
-            failures++;
-            $display("FAIL at %0.2f ns, %s: %s", $realtime, name, detail);
-        end
+        failures++;
+        $display("FAIL at %0.2f ns, %s, %s: %s", $realtime, name, quantity, detail);
     endtask
 
     function automatic int distance(input logic [15:0] a, input logic [15:0] b);
@@ -284,7 +266,7 @@ module cam_ctrl_tb;
         search("search after the forced one", words[13]);
 
         // VREF below its range, then a normal search
-        cycle(VREF_CASE, 1'b0, 4'd0, 16'h0000, words[2], .vref(0.0), .forced(1'b1));
+        cycle("search with VREF at 0 V", 1'b0, 4'd0, 16'h0000, words[2], .vref(0.0), .forced(1'b1));
         search("search after VREF at 0 V", words[11]);
 
         // stopped clock, held low for five periods
@@ -299,9 +281,7 @@ module cam_ctrl_tb;
         write_row = -1;
         rising_edge();
 
-        if (listed == 0)
-            mismatch(VREF_CASE, "list", "FORCED is right now, so this case no longer belongs on the list");
-        $display("%0d checks, %0d listed misses", checks, listed);
+        $display("%0d checks", checks);
         $display("failures = %0d", failures);
         $finish;
     end

@@ -25,7 +25,7 @@ swings rail to rail, and only the search lines whose key bit changes cost energy
  CLK, DONE ─> trip_detector (RML vs VREF, trip latch, phase gates, forced sense) ── MLRST, ARM, CHGB, SAE
                  └─> ctl_driver x4 across the rows        BIASEN ─> bias_gen
  VREF ─> sense_latch x16 (ML vs sampled VREF, StrongARM, NOR SR latch) ──> MATCH[15:0]
- SAE_R ─> sense_status (dummy latch at the far end) ──> DONE, flags latched
+ SAE_R ─> sense_status (dummy latch at the far end) ──> DECIDED to the detector; DONE, flags latched
  MATCH, DONE ─> cam_ctrl priority encoder and status ──> ADDR[3:0], HIT, FORCED (registered)
  cam_core (drawn): bias_gen, trip_detector, replica_source, row_source and sense_latch of rows 0 and 1
 ```
@@ -33,10 +33,13 @@ swings rail to rail, and only the search lines whose key bit changes cost energy
 The phase edges come straight from the CLK pin: the trip detector's own gates derive the match-line
 reset, ARM and the source enable, so no controller delay sits in the race. If the flags are not latched
 by the rising edge, the detector fires the sense itself at that edge, and the match-line reset waits for
-DONE, so a short low phase, a missing VREF or a bias that has not woken yet never corrupts the next
-search. DONE comes from a dummy latch at the far end of the sense line, holds through the high phase and
-clears when the next search starts. The controller (rtl/cam_ctrl.sv) writes the word lines through clock
-gates, registers the write data, registers ADDR and HIT, and registers NOT DONE as FORCED, which marks the
+the flags to be latched, so a short low phase, a missing VREF or a bias that has not woken yet never
+corrupts the next search. A dummy latch at the far end of the sense line compares VREF with ground: once
+it has decided either way, DECIDED lets the detector reset the match lines, and DONE rises only when it
+decided a miss, which VREF in its range ensures. With VREF missing or below the dummy's threshold (22 mV
+to 54 mV across the corners), DONE stays low and the search is flagged. Both hold through the high
+phase and clear when the next search starts. The controller (rtl/cam_ctrl.sv) writes the word lines
+through clock gates, registers the write data, registers ADDR and HIT, and registers NOT DONE as FORCED, which marks the
 ADDR and HIT of that edge as invalid.
 
 ## Results
@@ -60,11 +63,19 @@ describes. That run is the fresh-clone run of .ci/run on commit 7fa0deb (2026-12
 | Energy per search, stretch | 6 pJ or less | 11.8 pJ, not met | tt | extracted core |
 | Standby current, clock stopped | 10 uA or less | 0.29 uA | ff_hot | extracted core |
 | Model delay against transistors | within 15% | -0.65% (4.11 ns against 4.14 ns) | ff_hot (worst) | model fitted from block decks of the extracted core |
-| Controller testbench failures, 496 checks | 0 | 0, and 1 listed miss (VREF at 0 V is not flagged) | | RTL on the model |
+| Controller testbench failures, 496 checks | 0 | 0, and 1 listed miss (VREF at 0 V is not flagged); 0 with no listed miss since, see below | | RTL on the model |
 | Controller outputs unknown after start-up | 0 | 0 | | RTL on the model |
 | Flow setup slack, slow and fast, 5% derate | 0 ns or more | 0.165 ns | slow | controller flow |
 | Flow hold slack, slow and fast, 5% derate | 0 ns or more | 0.147 ns | slow | controller flow |
 | Flow violations after routing | 0 | 0 | | controller flow |
+
+Since that run the status dummy changed so that a search with VREF below its range is flagged (the note
+"Status: a search with VREF below its range is now flagged by FORCED"). It sits outside the drawn core, so
+the core's rows stand. The figures that it moves, from single runs on 2026-12-22 (`signoff sim`, extracted
+core): energy per search 11.95 pJ at tt (11.81 pJ before); the search bench with 0 errors at all five
+corners, its delay and margin as in the table; DONE after the last flag 0.20 ns (ff_hot) to 0.63 ns, and
+0.50 ns with slow devices at 85 C (0.12 ns to 0.45 ns, and 0.34 ns, before); the controller testbench 0
+failures with no listed miss. The next run of .ci/run gives the rest.
 
 Rows of the project's own, on the same runs:
 
@@ -88,7 +99,7 @@ offset sigma. Rows not met, with their attempts, and parts not built yet stand i
 Four planted faults, each a patch that signoff applies to a copy of the project (tests/faults), were
 caught in that run. The sense latch with its tail device at the status dummy's quarter width (the core
 is redrawn from the patched netlist, so LVS still matches) let DONE rise 0.18 ns before the last flag
-with slow devices at 85 C. The replica source with its mirror devices at the enable switch's width,
+with slow devices at 85 C (0.02 ns before it with the changed status dummy, in a single run). The replica source with its mirror devices at the enable switch's width,
 which slows the replica rate that the model fits, took the slowest decision there to 6.72 ns. A
 word-line enable registered at the rising edge instead of latched gave 162 failures in the controller
 testbench, and a missing via on the core's reference line failed LVS of cam_core.

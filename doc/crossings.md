@@ -275,6 +275,30 @@ Bench search_mc at each temperature and supply of the pairing; the first row of 
 
 <!-- end of the results of make crossings -->
 
+## vref_missing after the status dummy changed
+
+The status dummy later changed so that DONE stays low with VREF at 0 V (the note "Status: a search with
+VREF below its range is now flagged by FORCED"), and vref_missing's checks changed with it. The results
+above for vref_missing are from the earlier dummy and checks. The bench alone was run again with
+`python3 tools/crossings.py -j 2 --benches vref_missing --doc` on a scratch copy of this page, from
+2026-12-22 15:00 to 15:10 UTC, on commit 1cafdd0 with the change uncommitted. Its checks:
+
+- sae_in_restore_v <= 0.1 x VDD (bench: no sense pulse in restore)
+- sae_lowest_v >= 0.9 x VDD (bench: one sense in every search)
+- decided_lowest_v >= 0.9 x VDD (bench: the status decides in every search)
+- done_highest_v <= 0.1 x VDD (bench: DONE stays low, so every search is flagged)
+
+| Crossing | VDD | Temp | sae_in_restore_v | done_highest_v | Verdict |
+|---|---|---|---|---|---|
+| tt | 1.8 | 27 | 0.0003044 | 0.001206 | pass |
+| ss_cold | 1.62 | -20 | 0.0002037 | 0.00986 | pass |
+| ss_cold_hv | 1.98 | -20 | 0.0003718 | 0.001713 | pass |
+| ff_hot_lv | 1.62 | 85 | 0.0002184 | 0.001407 | pass |
+| ss_cold_hv_rclow | 1.98 | -20 | 0.0003979 | 0.002703 | pass |
+| ff_cold_hv_rchigh | 1.98 | -20 | 0.0003578 | 0.001184 | pass |
+
+The next full `make crossings` replaces the vref_missing rows above with these checks.
+
 ## Failures
 
 None of the 42 runs recorded above failed. The run before it, on commit 72d822d, failed one: with slow

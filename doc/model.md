@@ -18,10 +18,11 @@ with VREF plus latch_offset. For an input x the flag changes after
 
     d + tau_latch ln(dv_latch / |x|)
 
-where d is d_latch for a rising flag and d_latch_fall for a falling one. DONE rises d_status after the
-slowest decision and falls d_clear after the falling edge. A rising edge that finds the sense not yet
-fired forces it after d_forced, and the match lines are discharged d_reset after CLK and DONE are both
-high. A search line follows its KEY bit after d_sl when the bit rises and d_sl_fall when it falls, and
+where d is d_latch for a rising flag and d_latch_fall for a falling one. The status marks the flags
+decided d_status after the slowest decision and clears d_clear after the falling edge. DONE follows it
+only when VREF is above v_status, the status dummy's own threshold, so a search with VREF missing is
+flagged as forced. A rising edge that finds the sense not yet fired forces it after d_forced, and the
+match lines are discharged d_reset after CLK rises with the flags decided. A search line follows its KEY bit after d_sl when the bit rises and d_sl_fall when it falls, and
 both delays are inertial.
 
 ## Parameters
@@ -44,6 +45,7 @@ SI units are used except for delays, which are in ns. The defaults are design va
 | d_status | ns | 0.10 | DONE after the last flag of rows 0 and 1, the thinnest lead |
 | d_clear | ns | 0.30 | CLK fall to DONE at mid-swing |
 | d_reset | ns | 0.50 | CLK rise to a matched row at half its level |
+| v_status | V | 0.04 | not fitted: the status dummy's threshold, 22 mV (ss_cold) to 54 mV (ff_hot) in benches/blocks/status_threshold_tb.sp |
 | v_max, det_offset, latch_offset | V | 1.0, 0, 0 | not fitted, see below |
 
 d_sl_fall and d_latch_fall are the model's two additions to its first interface. Both default to the

@@ -15,7 +15,6 @@ controller registers NOT DONE as FORCED, so it takes this for a normal search.
 
 ## Status
 
-Not fixed. The case stays in the testbench as a listed miss: it prints `listed miss: ...` and does not
-count in `failures`. Marking such a search needs the macro to tell a trip without a usable reference
-from a normal one, which neither the detector nor the status does. Once FORCED comes out right, the
-testbench counts the listed case as a failure, so that the list is brought up to date.
+Fixed in the status dummy (the note "Status: a search with VREF below its range is now flagged by
+FORCED"). The model raises DONE only with VREF above the dummy's threshold, and the testbench checks the
+case as any other, with no listed misses left.

@@ -20,3 +20,7 @@ The status latch is now set by either decision of the dummy, and the dummy's gro
 mismatch turns the other way still sets the status. With VREF at 0 V every search now fires SAE
 once and DONE once, with no pulse in the high phase. The flags are then meaningless, as they must be
 without a reference, and the macro goes on cycling.
+
+The skew later moved to the VREF side, and DONE to a second latch set by a miss only, so that a search
+with VREF below its range is flagged (the note "Status: a search with VREF below its range is now
+flagged by FORCED"). The status latch set by either decision is now DECIDED, which the reset waits for.

@@ -22,6 +22,6 @@ with slow devices at 85 C from 5.97 ns to 6.01 ns, over its 6 ns limit (`signoff
 
 ## Status
 
-Not taken. The flagging needs about 0.4 pJ and 40 ps that the macro does not have. A single-miss line
-charged by half a source into a stack of twice the resistance would halve the source's share, and the
-energy that a tighter core layout would free (about 3 pJ of wiring) would pay for the rest.
+Not taken. The flagging needed about 0.4 pJ and 40 ps that the macro did not have. A cheaper fix, the
+dummy's own skew turned towards VREF with a second latch, replaced it (the note "Status: a search with
+VREF below its range is now flagged by FORCED").
