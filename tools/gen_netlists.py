@@ -80,6 +80,7 @@ def cam_core():
     ports = ["IBIAS", "VREF", "CLK", "DONE", "RML", "SAE", "CHGB", "MLRST", "ARM",
              "SAE_R", "CHGB_R", "MLRST_R", "ARM_R", "VBP", "VBC", "ML0", "ML1", "MATCH0", "MATCH1", "VDD", "VSS"]
     body = ["* bias and replica detector",
+            "* DONE is the status dummy's DECIDED, high once the flags are latched either way",
             "XBIAS IBIAS BIASEN VBP VBC VBT VDD VSS bias_gen",
             "XDET RML VREF VBT CLK DONE BIASEN SAE CHGB MLRST ARM VDD VSS trip_detector",
             "",
