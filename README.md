@@ -48,7 +48,7 @@ The macro's figures come from the extracted core (Magic, capacitance only) insid
 the controller co-simulated in Icarus through ngspice's d_cosim, except where the table says schematic.
 They are from `signoff run signoff/cam.toml` and `signoff run signoff/cam_core.toml` as `make check` runs
 them (build/signoff/cam/report.json and build/signoff/cam_core/report.json), on the tree that this README
-describes. That run is the fresh-clone run of .ci/run on commit 7fa0deb (2026-12-22).
+describes. That run is the fresh-clone run of .ci/run on commit e8aeac1 (2026-12-22).
 
 | Row | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
@@ -59,34 +59,34 @@ describes. That run is the fresh-clone run of .ci/run on commit 7fa0deb (2026-12
 | Matched minus single-miss ML at the sense | 80 mV or more | 517 mV | ff_hot (worst) | extracted core |
 | Latch offset sigma, untrimmed, 30 samples | 10 mV or less | 6.78 mV (mean +6.1 mV) | tt | schematic latch on a real row |
 | Core latch offset sigma, 30 samples | 10 mV or less | 12.5 mV, not met (11.0 mV at tt) | ff_hot (worst) | extracted core |
-| Energy per search, analog supply | 12 pJ or less | 11.8 pJ | tt, 50 MHz | extracted core |
-| Energy per search, stretch | 6 pJ or less | 11.8 pJ, not met | tt | extracted core |
-| Standby current, clock stopped | 10 uA or less | 0.29 uA | ff_hot | extracted core |
-| Model delay against transistors | within 15% | -0.65% (4.11 ns against 4.14 ns) | ff_hot (worst) | model fitted from block decks of the extracted core |
-| Controller testbench failures, 496 checks | 0 | 0, and 1 listed miss (VREF at 0 V is not flagged); 0 with no listed miss since, see below | | RTL on the model |
+| Energy per search, analog supply | 12 pJ or less | 11.95 pJ | tt, 50 MHz | extracted core |
+| Energy per search, stretch | 6 pJ or less | 11.95 pJ, not met | tt | extracted core |
+| Standby current, clock stopped | 10 uA or less | 0.30 uA | ff_hot | extracted core |
+| Model delay against transistors | within 15% | -0.52% (4.11 ns against 4.13 ns) | ff_hot (worst) | model fitted from block decks of the extracted core |
+| Controller testbench failures, 496 checks | 0 | 0, with the search with VREF at 0 V flagged | | RTL on the model |
 | Controller outputs unknown after start-up | 0 | 0 | | RTL on the model |
 | Flow setup slack, slow and fast, 5% derate | 0 ns or more | 0.165 ns | slow | controller flow |
 | Flow hold slack, slow and fast, 5% derate | 0 ns or more | 0.147 ns | slow | controller flow |
 | Flow violations after routing | 0 | 0 | | controller flow |
 
-Since that run the status dummy changed so that a search with VREF below its range is flagged (the note
-"Status: a search with VREF below its range is now flagged by FORCED"). It sits outside the drawn core, so
-the core's rows stand. The figures that it moves, from single runs on 2026-12-22 (`signoff sim`, extracted
-core): energy per search 11.95 pJ at tt (11.81 pJ before); the search bench with 0 errors at all five
-corners, its delay and margin as in the table; DONE after the last flag 0.20 ns (ff_hot) to 0.63 ns, and
-0.50 ns with slow devices at 85 C (0.12 ns to 0.45 ns, and 0.34 ns, before); the controller testbench 0
-failures with no listed miss. The next run of .ci/run gives the rest.
+The status dummy compares VREF with ground since the run before this one (commit 7fa0deb), so that a
+search with VREF below its range is flagged (the note "Status: a search with VREF below its range is now
+flagged by FORCED"). Between the two runs the energy per search went from 11.81 pJ to 11.95 pJ and DONE's
+lead on the last flag grew by 0.08 ns to 0.18 ns; the other figures moved by less than 0.15 ns, 5 mV or
+0.15 points.
 
 Rows of the project's own, on the same runs:
 
 | Row | Limit | Figure | Corner |
 |---|---|---|---|
 | Every flag, FORCED, ADDR and HIT of the search bench, forced sense reads its match lines | 0 | 0 | all five |
-| DONE after the last MATCH edge | 0 ns or more | 0.12 ns (ff_hot) to 0.45 ns | all five |
+| DONE after the last MATCH edge | 0 ns or more | 0.20 ns (ff_hot) to 0.63 ns | all five |
 | Slowest decision, mean plus 3 sigma, 10 samples | 6 ns or less | 6.67 ns, not met | ss_cold |
-| Its margin, mean minus 3 sigma | 80 mV or more | 504 mV | ss_cold |
+| Its margin, mean minus 3 sigma | 80 mV or more | 503 mV | ss_cold |
+| Its DONE lead, mean minus 3 sigma | 0 ns or more | 0.50 ns | ss_cold |
 | Searches after a gated IBIAS source, right or flagged | 0 wrong | 0, the first 2 flagged | all five |
 | Slowest decision with slow devices at 85 C | 6 ns or less | 5.97 ns | ss, 85 C |
+| Its DONE lead | 0 ns or more | 0.50 ns | ss, 85 C |
 
 The core is drawn by layout/cam_core.tcl: 136.7 um x 73.1 um, DRC clean in the kit's KLayout deck and in
 Magic's full rules, and LVS clean against spice/cam_core.spice and its blocks (doc/cam_core_layout.md). The
@@ -98,8 +98,8 @@ offset sigma. Rows not met, with their attempts, and parts not built yet stand i
 
 Four planted faults, each a patch that signoff applies to a copy of the project (tests/faults), were
 caught in that run. The sense latch with its tail device at the status dummy's quarter width (the core
-is redrawn from the patched netlist, so LVS still matches) let DONE rise 0.18 ns before the last flag
-with slow devices at 85 C (0.02 ns before it with the changed status dummy, in a single run). The replica source with its mirror devices at the enable switch's width,
+is redrawn from the patched netlist, so LVS still matches) let DONE rise 0.02 ns before the last flag
+with slow devices at 85 C. The replica source with its mirror devices at the enable switch's width,
 which slows the replica rate that the model fits, took the slowest decision there to 6.72 ns. A
 word-line enable registered at the rising edge instead of latched gave 162 failures in the controller
 testbench, and a missing via on the core's reference line failed LVS of cam_core.
@@ -153,8 +153,8 @@ the core first, so a hand run simulates what signoff simulates. `make check` run
 configuration and on the core's side by side (tools/run_signoff takes the job counts from the cores and
 the memory); .ci/run calls it and prints signoff/pending, each stage's time and the CPU time.
 
-On a fresh clone of commit 7fa0deb with 8 cores and an empty HOME, .ci/run took 24 minutes of wall time
-and 145 CPU minutes (142 user, 3 system): the short tests 2.5 minutes, then both configurations side by
+On a fresh clone of commit e8aeac1 with 8 cores and an empty HOME, .ci/run took 23 minutes of wall time
+and 143 CPU minutes (140 user, 3 system): the short tests 2.5 minutes, then both configurations side by
 side, the macro's on 6 jobs (21 minutes, of which the planted faults took 1) and the core's on 2. Read
 from the run folders, the function bench takes about 38 CPU minutes over its five corners, the core's 90
 offset samples 26, the model bench 20, the search bench 18, the wake bench 15, the one-search mismatch

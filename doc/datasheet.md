@@ -85,7 +85,7 @@ draw about 90 uA at tt. The bias input keeps drawing IBIAS in either state.
 
 Every row of the specification is judged by `signoff run signoff/cam.toml` on the transistor benches,
 with the drawn core extracted (capacitance only) inside the schematic array, and by
-`signoff run signoff/cam_core.toml` on the drawn core alone. The figures below are from the run of .ci/run on a fresh clone of commit 7fa0deb on 2026-12-22 (`make check`, both configurations).
+`signoff run signoff/cam_core.toml` on the drawn core alone. The figures below are from the run of .ci/run on a fresh clone of commit e8aeac1 on 2026-12-22 (`make check`, both configurations).
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_hot | fs_cold | Source |
 |---|---|---|---|---|---|---|---|
@@ -95,24 +95,20 @@ with the drawn core extracted (capacitance only) inside the schematic array, and
 | Matched minus single-miss ML at the sense (mV) | 80 or more | 534 | 546 | 517 | 569 | 521 | extracted core |
 | Latch offset sigma, 30 samples (mV) | 10 or less | 6.78 (mean +6.1) | | | | | schematic latch on a real row |
 | Latch offset sigma of the drawn core, 30 samples (mV) | 10 or less | 11.0 (mean +5.8) | 8.9 (mean +4.0) | 12.5 (mean +9.2) | | | extracted core, not met |
-| Energy per search, 50 MHz, random keys (pJ) | 12 or less | 11.81 | | | | | extracted core |
-| Energy per search, stretch goal (pJ) | 6 or less | 11.81 | | | | | extracted core, not met |
-| Standby current, clock stopped (uA) | 10 or less | | | 0.29 | | | extracted core |
-| Model search delay against transistors (%) | within 15 | -0.32 | -0.14 | -0.65 | -0.30 | +0.22 | model against extracted core |
-| Controller testbench failures | 0 | 0 | | | | | RTL on the model, 496 checks, 1 listed miss |
+| Energy per search, 50 MHz, random keys (pJ) | 12 or less | 11.95 | | | | | extracted core |
+| Energy per search, stretch goal (pJ) | 6 or less | 11.95 | | | | | extracted core, not met |
+| Standby current, clock stopped (uA) | 10 or less | | | 0.30 | | | extracted core |
+| Model search delay against transistors (%) | within 15 | -0.28 | -0.15 | -0.52 | -0.30 | +0.20 | model against extracted core |
+| Controller testbench failures | 0 | 0 | | | | | RTL on the model, 496 checks, VREF at 0 V flagged |
 | Controller outputs unknown after the start-up sequence | 0 | 0 | | | | | RTL on the model |
 | Worst setup slack, slow and fast corners, 5% derate (ns) | 0 or more | 0.165 | | | | | controller flow |
 | Worst hold slack, slow and fast corners, 5% derate (ns) | 0 or more | 0.147 | | | | | controller flow |
 | Routing and DRC violations | 0 | 0 | | | | | controller flow |
 
-Since that run the status dummy changed so that a search with VREF below its range is flagged (the note
-"Status: a search with VREF below its range is now flagged by FORCED"). It sits outside the drawn core,
-so the core's rows stand. Single runs on 2026-12-22 (`signoff sim`, extracted core) give the figures
-that it moves: energy per search 11.95 pJ at tt; the search bench with 0 errors at all five corners and
-its delay and margin within 0.01 ns and 1 mV of the table (4.83, 5.90, 4.13, 5.35 and 5.34 ns); DONE
-after the last flag 0.33, 0.63, 0.20, 0.44 and 0.41 ns (tt, ss_cold, ff_hot, sf_hot, fs_cold), and
-0.50 ns with slow devices at 85 C, where the slowest decision stays 5.97 ns; the controller testbench 0
-failures in 496 checks with no listed miss. The next run of .ci/run gives the rest.
+The status dummy compares VREF with ground since the run before this one (commit 7fa0deb), so that a
+search with VREF below its range is flagged (the note "Status: a search with VREF below its range is now
+flagged by FORCED"). Between the two runs the energy per search went from 11.81 pJ to 11.95 pJ and DONE's
+lead on the last flag grew by 0.08 ns to 0.18 ns at every corner.
 
 The flow rows are the flow's own slow and fast Liberty corners, listed under tt. The core's latch
 offset rows run at tt, ss_cold and ff_hot, the three corners that its configuration holds. The
@@ -124,18 +120,19 @@ Rows that the project added, on the same run:
 | Row | Limit | tt | ss_cold | ff_hot | sf_hot | fs_cold |
 |---|---|---|---|---|---|---|
 | Search bench: wrong flags, FORCED, ADDR and HIT | 0 | 0 | 0 | 0 | 0 | 0 |
-| DONE after the last MATCH edge (ns) | 0 or more | 0.22 | 0.45 | 0.12 | 0.31 | 0.26 |
+| DONE after the last MATCH edge (ns) | 0 or more | 0.33 | 0.63 | 0.20 | 0.44 | 0.41 |
 | Slowest decision, mean plus 3 sigma, 10 samples (ns) | 6 or less | | 6.67, not met | | | |
-| Its margin, mean minus 3 sigma (mV) | 80 or more | | 504 | | | |
-| Its DONE lead, mean minus 3 sigma (ns) | 0 or more | | 0.34 | | | |
+| Its margin, mean minus 3 sigma (mV) | 80 or more | | 503 | | | |
+| Its DONE lead, mean minus 3 sigma (ns) | 0 or more | | 0.50 | | | |
 | Slowest decision with slow devices at 85 C (ns) | 6 or less | | 5.97 (at 85 C) | | | |
-| Its DONE lead at 85 C (ns) | 0 or more | | 0.34 (at 85 C) | | | |
+| Its DONE lead at 85 C (ns) | 0 or more | | 0.50 (at 85 C) | | | |
 | Searches after a gated IBIAS source, wrong | 0 | 0 | 0 | 0 | 0 | 0 |
 | Searches after a gated IBIAS source, flagged | | 2 | 2 | 2 | 2 | 2 |
 
 ![Search delay and margin across corners](search_corners.png)
 
-The plot is made by `tools/plots.py corners` from the search bench's run folders of the same run.
+The plot is made by `tools/plots.py corners` from the search bench's run folders of the run on commit
+7fa0deb. The search delays and margins of the run above differ from it by under 0.01 ns and 1 mV.
 
 ## Match-line race
 
