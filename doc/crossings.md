@@ -6,7 +6,7 @@ crossings, so before the corners count as closed we run the shortest bench of ea
 of them. None of these runs is part of sign-off or CI.
 
 `make crossings` builds the controller and runs every bench at every crossing through tools/spice_run,
-two simulations at a time. It takes about two minutes and rewrites the Results section below. Each
+two simulations at a time. The run below took 19 minutes; it rewrites the Results section below. Each
 run keeps its folder in build/run, named after the deck and the crossing, and the figures of the whole
 run go to build/crossings/results.json. A run that does not simulate, prints an error or a failed
 measure, leaves out a figure or prints one that does not read as a number fails, as does a measure
@@ -86,16 +86,16 @@ inputs. Counts, written levels and rail levels bind only when they fail.
 
 <!-- results of make crossings: everything down to the end mark is rewritten by it -->
 
-Made by `python3 tools/crossings.py -j 2` on commit a8df69e, run from 2026-12-22 02:06:25 to 2026-12-22 02:09:56 UTC.
+Made by `python3 tools/crossings.py -j 2` on commit ab40eec, run from 2026-12-22 16:21:03 to 2026-12-22 16:39:34 UTC.
 
 | Bench | tt | ss_cold | ss_cold_hv | ff_hot_lv | ss_cold_hv_rclow | ff_cold_hv_rchigh |
 |---|---|---|---|---|---|---|
 | cam_cell | pass, ml_miss = 0.04731 | pass, ml_miss = 0.05774 | pass, ml_miss = 0.04608 | pass, ml_miss = 0.04967 | pass, ml_miss = 0.04608 | pass, ml_miss = 0.033 |
 | sense_latch | pass, miss_input_mv = -169 | pass, miss_input_mv = -175.4 | pass, miss_input_mv = -162.9 | pass, miss_input_mv = -172.6 | pass, miss_input_mv = -174.8 | pass, miss_input_mv = -169.5 |
-| frontend | pass, done_before_rise_ns = 5.069 | pass, done_before_rise_ns = 3.849 | pass, done_before_rise_ns = 5.033 | pass, done_before_rise_ns = 5.123 | pass, done_before_rise_ns = 5.298 | pass, done_before_rise_ns = 5.728 |
+| frontend | pass, done_before_rise_ns = 4.938 | pass, done_before_rise_ns = 3.653 | pass, done_before_rise_ns = 4.913 | pass, done_before_rise_ns = 4.996 | pass, done_before_rise_ns = 5.177 | pass, done_before_rise_ns = 5.641 |
 | cam_ctrl | pass, failures = 0 | pass, failures = 0 | pass, failures = 0 | pass, failures = 0 | pass, failures = 0 | pass, failures = 0 |
-| search_mc | pass, delay_ns = 4.779 | pass, delay_ns = 5.819 | pass, delay_ns = 4.723 | pass, done_lead_ns = 0.1633 | pass, done_lead_ns = 0.1587 | pass, done_lead_ns = 0.2046 |
-| vref_missing | pass, sae_in_restore_v = 0.0003051 | pass, sae_in_restore_v = 0.000203 | pass, sae_in_restore_v = 0.0003794 | pass, sae_in_restore_v = 0.000217 | pass, sae_in_restore_v = 0.000398 | pass, sae_in_restore_v = 0.0003614 |
+| search_mc | pass, delay_ns = 4.777 | pass, delay_ns = 5.818 | pass, delay_ns = 4.719 | pass, delay_ns = 4.81 | pass, delay_ns = 4.622 | pass, done_lead_ns = 0.2813 |
+| vref_missing | pass, sae_in_restore_v = 0.0003044 | pass, sae_in_restore_v = 0.0002037 | pass, sae_in_restore_v = 0.0003718 | pass, sae_in_restore_v = 0.0002184 | pass, sae_in_restore_v = 0.0003979 | pass, sae_in_restore_v = 0.0003578 |
 
 ### cam_cell
 
@@ -175,12 +175,12 @@ Checks:
 
 | Crossing | VDD | Temp | replica_cross_ns | detector_delay_ns | trip_after_clk_ns | done_before_rise_ns | ml_margin_at_trip_mv | ml_reset_mv | row_current_ua | row_current_at_1v1_ua | vbc_wake_ns | standby_na | Verdict |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.8 | 27 | 2.765 | 0.8576 | 3.622 | 5.069 | 523.1 | 0.06006 | 13.47 | 13.16 | 6.352 | 284 | pass |
-| ss_cold | 1.62 | -20 | 3.042 | 0.9987 | 4.04 | 3.849 | 524.4 | 0.07025 | 12.75 | 12.65 | 7.248 | 254.6 | pass |
-| ss_cold_hv | 1.98 | -20 | 2.772 | 0.8747 | 3.646 | 5.033 | 525.5 | 0.05228 | 14.2 | 14.16 | 6.972 | 264.2 | pass |
-| ff_hot_lv | 1.62 | 85 | 2.752 | 0.8289 | 3.581 | 5.123 | 515.2 | 0.06843 | 12.53 | 11.78 | 5.705 | 734.5 | pass |
-| ss_cold_hv_rclow | 1.98 | -20 | 2.672 | 0.8628 | 3.535 | 5.298 | 534.3 | 0.05129 | 14.09 | 14 | 6.486 | 268.1 | pass |
-| ff_cold_hv_rchigh | 1.98 | -20 | 2.58 | 0.7032 | 3.283 | 5.728 | 509.5 | 0.03563 | 14.86 | 14.06 | 6.286 | 237.6 | pass |
+| tt | 1.8 | 27 | 2.764 | 0.8576 | 3.622 | 4.938 | 523.1 | 0.06006 | 13.47 | 13.15 | 6.352 | 284.1 | pass |
+| ss_cold | 1.62 | -20 | 3.041 | 0.9988 | 4.04 | 3.653 | 524.4 | 0.07025 | 12.75 | 12.64 | 7.248 | 254.7 | pass |
+| ss_cold_hv | 1.98 | -20 | 2.771 | 0.8748 | 3.646 | 4.913 | 525.4 | 0.05228 | 14.2 | 14.15 | 6.972 | 264.2 | pass |
+| ff_hot_lv | 1.62 | 85 | 2.752 | 0.8289 | 3.581 | 4.996 | 515.1 | 0.06843 | 12.53 | 11.78 | 5.705 | 734.6 | pass |
+| ss_cold_hv_rclow | 1.98 | -20 | 2.672 | 0.8628 | 3.534 | 5.177 | 534.3 | 0.05129 | 14.09 | 14 | 6.486 | 268.1 | pass |
+| ff_cold_hv_rchigh | 1.98 | -20 | 2.58 | 0.7032 | 3.283 | 5.641 | 509.4 | 0.03563 | 14.85 | 14.06 | 6.286 | 237.7 | pass |
 
 ### cam_ctrl
 
@@ -226,12 +226,12 @@ Checks:
 
 | Crossing | VDD | Temp | delay_ns | margin_mv | kick_mv | done_lead_ns | errors | checks | Verdict |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 1.8 | 27 | 4.779 | 732.7 | 104.8 | 0.2198 | 0 | 22 | pass |
-| ss_cold | 1.62 | -20 | 5.819 | 750.4 | 97.18 | 0.454 | 0 | 22 | pass |
-| ss_cold_hv | 1.98 | -20 | 4.723 | 709.7 | 103.6 | 0.2713 | 0 | 22 | pass |
-| ff_hot_lv | 1.62 | 85 | 4.811 | 767.5 | 104.9 | 0.1633 | 0 | 22 | pass |
-| ss_cold_hv_rclow | 1.98 | -20 | 4.624 | 756.1 | 108 | 0.1587 | 0 | 22 | pass |
-| ff_cold_hv_rchigh | 1.98 | -20 | 3.88 | 669.6 | 123 | 0.2046 | 0 | 22 | pass |
+| tt | 1.8 | 27 | 4.777 | 732.3 | 104.5 | 0.3326 | 0 | 22 | pass |
+| ss_cold | 1.62 | -20 | 5.818 | 750.2 | 96.91 | 0.6289 | 0 | 22 | pass |
+| ss_cold_hv | 1.98 | -20 | 4.719 | 708.3 | 102.8 | 0.3801 | 0 | 22 | pass |
+| ff_hot_lv | 1.62 | 85 | 4.81 | 767.4 | 104.7 | 0.2773 | 0 | 22 | pass |
+| ss_cold_hv_rclow | 1.98 | -20 | 4.622 | 755.8 | 107.8 | 0.2653 | 0 | 22 | pass |
+| ff_cold_hv_rchigh | 1.98 | -20 | 3.888 | 671.1 | 121.7 | 0.2813 | 0 | 22 | pass |
 
 ### vref_missing
 
@@ -246,44 +246,6 @@ tools/spice_run benches/blocks/vref_missing_tb.sp CROSSING
 Checks:
 
 - sae_in_restore_v <= 0.1 x VDD (bench: no sense pulse in restore)
-- done_lowest_v >= 0.9 x VDD (bench: every search marks its flags latched)
-
-| Crossing | VDD | Temp | sae_in_restore_v | done_lowest_v | Verdict |
-|---|---|---|---|---|---|
-| tt | 1.8 | 27 | 0.0003051 | 1.8 | pass |
-| ss_cold | 1.62 | -20 | 0.000203 | 1.62 | pass |
-| ss_cold_hv | 1.98 | -20 | 0.0003794 | 1.98 | pass |
-| ff_hot_lv | 1.62 | 85 | 0.000217 | 1.62 | pass |
-| ss_cold_hv_rclow | 1.98 | -20 | 0.000398 | 1.98 | pass |
-| ff_cold_hv_rchigh | 1.98 | -20 | 0.0003614 | 1.98 | pass |
-
-### Temperature and supply of the passive pairings
-
-Bench search_mc at each temperature and supply of the pairing; the first row of each is the crossing.
-
-| Pairing | Run | VDD | Temp | delay_ns | margin_mv | kick_mv | done_lead_ns | errors | checks | Verdict |
-|---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold_hv_rclow | ss_cold_hv_rclow | 1.98 | -20 | 4.624 | 756.1 | 108 | 0.1587 | 0 | 22 | pass |
-| ss_cold_hv_rclow | ss/-20/1.62/0.87/low | 1.62 | -20 | 5.767 | 841.4 | 102.8 | 0.2749 | 0 | 22 | pass |
-| ss_cold_hv_rclow | ss/85/1.62/0.87/low | 1.62 | 85 | 5.889 | 825.6 | 61.02 | 0.1832 | 0 | 22 | pass |
-| ss_cold_hv_rclow | ss/85/1.98/0.87/low | 1.98 | 85 | 4.929 | 776.4 | 77.89 | 0.1484 | 0 | 22 | pass |
-| ff_cold_hv_rchigh | ff_cold_hv_rchigh | 1.98 | -20 | 3.88 | 669.6 | 123 | 0.2046 | 0 | 22 | pass |
-| ff_cold_hv_rchigh | ff/85/1.98/1.14/high | 1.98 | 85 | 4.141 | 687.6 | 104.1 | 0.2109 | 0 | 22 | pass |
-| ff_cold_hv_rchigh | ff/85/1.62/1.14/high | 1.62 | 85 | 4.902 | 707.1 | 103.7 | 0.2895 | 0 | 22 | pass |
-| ff_cold_hv_rchigh | ff/-20/1.62/1.14/high | 1.62 | -20 | 4.708 | 682.8 | 124.6 | 0.3136 | 0 | 22 | pass |
-
-
-<!-- end of the results of make crossings -->
-
-## vref_missing after the status dummy changed
-
-The status dummy later changed so that DONE stays low with VREF at 0 V (the note "Status: a search with
-VREF below its range is now flagged by FORCED"), and vref_missing's checks changed with it. The results
-above for vref_missing are from the earlier dummy and checks. The bench alone was run again with
-`python3 tools/crossings.py -j 2 --benches vref_missing --doc` on a scratch copy of this page, from
-2026-12-22 15:00 to 15:10 UTC, on commit 1cafdd0 with the change uncommitted. Its checks:
-
-- sae_in_restore_v <= 0.1 x VDD (bench: no sense pulse in restore)
 - sae_lowest_v >= 0.9 x VDD (bench: one sense in every search)
 - decided_lowest_v >= 0.9 x VDD (bench: the status decides in every search)
 - done_highest_v <= 0.1 x VDD (bench: DONE stays low, so every search is flagged)
@@ -292,16 +254,33 @@ above for vref_missing are from the earlier dummy and checks. The bench alone wa
 |---|---|---|---|---|---|
 | tt | 1.8 | 27 | 0.0003044 | 0.001206 | pass |
 | ss_cold | 1.62 | -20 | 0.0002037 | 0.00986 | pass |
-| ss_cold_hv | 1.98 | -20 | 0.0003718 | 0.001713 | pass |
+| ss_cold_hv | 1.98 | -20 | 0.0003718 | 0.001714 | pass |
 | ff_hot_lv | 1.62 | 85 | 0.0002184 | 0.001407 | pass |
 | ss_cold_hv_rclow | 1.98 | -20 | 0.0003979 | 0.002703 | pass |
 | ff_cold_hv_rchigh | 1.98 | -20 | 0.0003578 | 0.001184 | pass |
 
-The next full `make crossings` replaces the vref_missing rows above with these checks.
+### Temperature and supply of the passive pairings
+
+Bench search_mc at each temperature and supply of the pairing; the first row of each is the crossing.
+
+| Pairing | Run | VDD | Temp | delay_ns | margin_mv | kick_mv | done_lead_ns | errors | checks | Verdict |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_hv_rclow | ss_cold_hv_rclow | 1.98 | -20 | 4.622 | 755.8 | 107.8 | 0.2653 | 0 | 22 | pass |
+| ss_cold_hv_rclow | ss/-20/1.62/0.87/low | 1.62 | -20 | 5.767 | 841.3 | 102.6 | 0.447 | 0 | 22 | pass |
+| ss_cold_hv_rclow | ss/85/1.62/0.87/low | 1.62 | 85 | 5.889 | 825.4 | 60.78 | 0.3388 | 0 | 22 | pass |
+| ss_cold_hv_rclow | ss/85/1.98/0.87/low | 1.98 | 85 | 4.929 | 776.2 | 77.62 | 0.2594 | 0 | 22 | pass |
+| ff_cold_hv_rchigh | ff_cold_hv_rchigh | 1.98 | -20 | 3.888 | 671.1 | 121.7 | 0.2813 | 0 | 22 | pass |
+| ff_cold_hv_rchigh | ff/85/1.98/1.14/high | 1.98 | 85 | 4.139 | 686.8 | 103.7 | 0.2921 | 0 | 22 | pass |
+| ff_cold_hv_rchigh | ff/85/1.62/1.14/high | 1.62 | 85 | 4.902 | 706.9 | 103.4 | 0.4019 | 0 | 22 | pass |
+| ff_cold_hv_rchigh | ff/-20/1.62/1.14/high | 1.62 | -20 | 4.699 | 680.7 | 124.6 | 0.4541 | 0 | 22 | pass |
+
+
+<!-- end of the results of make crossings -->
 
 ## Failures
 
-None of the 42 runs recorded above failed. The run before it, on commit 72d822d, failed one: with slow
+None of the 42 runs recorded above failed, nor any of the run before it (commit a8df69e), which had the
+earlier status dummy. The run before that, on commit 72d822d, failed one: with slow
 devices at 85 C, 1.62 V and light passives, the status dummy rose 16 ps before the last flag of the
 one search (done_lead_ns = -0.016). The dummy's tail went from a third to a quarter of a row's width,
 which gives 0.18 ns at that point, and the case is now a row of the project's own
@@ -315,8 +294,9 @@ With slow devices the macro is slower at 85 C than at -20 C: 5.89 ns against 5.7
 passives at 1.62 V. The sign-off corners have no slow device at 85 C, so the project keeps a row of its
 own there (search_slow_hot, 5.97 ns against 6 ns with heavy passives).
 
-The status lead is now at least 0.15 ns at every point, against 0.03 ns before the dummy's tail was cut.
-The mismatch samples of the one search hold it too (status_after_flags_mismatch).
+The status lead is now at least 0.26 ns at every point of the one search. It was at least 0.15 ns before
+the status dummy compared VREF with ground, with its longer input pair, and 0.03 ns before the dummy's
+tail was cut. The mismatch samples of the one search hold it too (status_after_flags_mismatch).
 
 The search delay at the crossings reaches 5.8 to 5.9 ns with slow devices at 1.62 V, close to the 6 ns
 limit, since the drawn core's wiring slowed the detector and the latches (doc/notes, the note on the
