@@ -10,9 +10,12 @@ Outputs (all generated, each with a stamp line):
   tests/cases/standby_window.txt      where the standby current is averaged
 """
 import random
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+from gen_netlists import ALONG, ALONG_UM, DONE_PIN_FF  # noqa: E402  the macro's own wire estimates
 BITS = 16
 WORDS = 16
 PERIOD = 20.0    # ns, 50 MHz
@@ -440,8 +443,8 @@ def model_race_bench():
                  f"XSA{j} VSS VREF SAE_R ARM_R MATCH{j} VDDA VSS sense_latch"]
     deck += ["", "* flags-latched status at the far end of the sense line",
              "XSTAT VREF SAE_R ARM_R DECIDED DONE VDDA VSS sense_status", "", "* wire of the lines along the latch column"]
-    deck += [f"CW{net} {net} VSS {{10.9f*wire}}" for net in ("SAE_R", "CHGB_R", "MLRST_R", "ARM_R", "VBP", "VBC", "VREF", "DECIDED")]
-    deck += ["CWDONE DONE VSS {2f*wire}"]
+    deck += [f"CW{net} {net} VSS {{{ALONG_UM * 0.171:.1f}f*wire}}" for net in ALONG]
+    deck += [f"CWDONE DONE VSS {{{DONE_PIN_FF}f*wire}}"]
     deck += ["", "* VREF decoupling", "XCREF VREF VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31", ".ends model_race", "",
              f".subckt model_race_rows {lines_sl} {lines_slb} ML0 ML1 VDD VSS",
              f"XR0 {grounded} {grounded} {lines_sl} {lines_slb} VSS ML0 VDD VSS cam_row",

@@ -17,11 +17,12 @@ XM6 sae_b SAE VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.18 ad=0.87 as=0.87 pd=6.58
 XM9 tail sae_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.18 ad=0.348 as=0.348 pd=2.98 ps=2.98
 
 * input pair, the match-line side held at ground, the VREF side 40% wider
-* The skew sets the dummy's own threshold: it decides a miss once VREF exceeds 24 mV (ss_cold) to
-* 60 mV (ff_hot), and a match below, as with VREF missing, so DONE then stays low and the controller
-* flags the search. A balanced dummy stayed undecided with both inputs at ground, and the reset that
-* waits for it never came. Twice a row's length halves the pair's offset area term: the threshold
-* sits 6 sigma above 0 V and 8 sigma below the 0.10 V bottom of VREF's range.
+* The skew sets the dummy's own threshold: it decides a miss once VREF exceeds 22 mV (ss_cold) to
+* 54 mV (ff_hot) in benches/blocks/status_threshold_tb.sp, and a match below, as with VREF missing,
+* so DONE then stays low and the controller flags the search. A balanced dummy stayed undecided with
+* both inputs at ground, and the reset that waits for it never came. Twice a row's length doubles the
+* pair's area against mismatch: with the kit's mismatch models, 16 draws at each of ss_cold, ff_hot,
+* sf_hot and fs_cold all decided a match at 0 V and a miss at 0.1 V, the bottom of VREF's range.
 XM10 ml_drain VSS tail VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM11 ml_drain VSS tail VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM12 ref_drain VREF tail VDD sky130_fd_pr__pfet_01v8 w=5.6 l=0.5 ad=1.624 as=1.624 pd=11.78 ps=11.78
