@@ -1,4 +1,4 @@
-* Sense latch offset of rows 0 and 1 in the drawn core against VREF
+* Sense latch offset of one row of the drawn core against VREF
 .include spice/ctl_driver.spice
 
 .param vref_level=0.2
@@ -45,12 +45,16 @@ CVBC vbc 0 {0.2p + 10.9f*wire}
 * match lines held at the reference plus a step, through one conducting compare stack
 * The 6 kohm source lets the kick decay as it does on a missing row. The capacitor stands for the
 * 16 cells (36 fF in an AC run of a real row at tt), the wire for their 80 um of metal.
+* One row is bisected at a time. The other sits 100 mV under the reference, as a single miss does, so
+* its own decision never lands near the bisected one's.
+.param row=0 held=-0.1
 VBASE ml_base 0 {vref_level}
-VSTEP0 ml_step0 ml_base 0
+VBISECT bisect 0 0
+BSTEP0 ml_step0 ml_base V = (1 - {row}) * v(bisect) + {row} * {held}
+BSTEP1 ml_step1 ml_base V = {row} * v(bisect) + (1 - {row}) * {held}
 RML0 ml_step0 ml0 6k
 XCELL0 ml0 0 sky130_fd_pr__cap_mim_m3_1 w=4.12 l=4.12
 CWIRE0 ml0 0 {14f*wire}
-VSTEP1 ml_step1 ml_base 0
 RML1 ml_step1 ml1 6k
 XCELL1 ml1 0 sky130_fd_pr__cap_mim_m3_1 w=4.12 l=4.12
 CWIRE1 ml1 0 {14f*wire}
@@ -73,120 +77,98 @@ XARMD arm arm_buffered vdd 0 ctl_driver
 CMATCH0 match0 0 {10f*wire}
 CMATCH1 match1 0 {10f*wire}
 
+* the bisected row's flag, an ideal probe of the bench
+BFLAG flag 0 V = (1 - {row}) * v(match0) + {row} * v(match1)
+
 .control
-* Only alter and tran step the inputs: a reset would draw the kit's mismatch terms again, so
-* every step would see a different latch. Both rows are bisected in the same runs.
-* Each run lasts 10.5 ns past the sense edge, since a step that lands within tens of uV of the
-* flip point takes several ns to reach a rail at ss_cold. A 20 ps time step moves the offset by
-* 0.2 mV at most from a 5 ps one and takes a third of the time.
+* Only alter and tran step the input: a reset would draw the kit's mismatch terms again, so every
+* step would see a different latch. A step that lands within tens of uV of the flip point can take
+* several ns to reach a rail at ss_cold, so each run lasts 10.5 ns past the sense edge.
 set num_threads=1
-save v(vdd) v(match0) v(match1)
-* The range takes in the systematic offset that the extracted wiring adds.
-let low0 = -0.15
-let high0 = 0.15
-let low1 = -0.15
-let high1 = 0.15
+save v(vdd) v(flag)
+let low = -0.1
+let high = 0.1
 
 * ends of the range
-alter vstep0 dc = low0
-alter vstep1 dc = low1
+alter vbisect dc = low
 tran 20p 12n
-let flag = v(match0)[length(v(match0)) - 1] / v(vdd)[0]
-set flag0_low = "$&flag"
-let flag = v(match1)[length(v(match1)) - 1] / v(vdd)[0]
-set flag1_low = "$&flag"
+let level = v(flag)[length(v(flag)) - 1] / v(vdd)[0]
+set flag_low = "$&level"
 setplot const
 destroy all
-alter vstep0 dc = high0
-alter vstep1 dc = high1
+alter vbisect dc = high
 tran 20p 12n
-let flag = v(match0)[length(v(match0)) - 1] / v(vdd)[0]
-set flag0_high = "$&flag"
-let flag = v(match1)[length(v(match1)) - 1] / v(vdd)[0]
-set flag1_high = "$&flag"
+let level = v(flag)[length(v(flag)) - 1] / v(vdd)[0]
+set flag_high = "$&level"
 setplot const
 destroy all
 
-let flag0_low = $flag0_low
-let flag0_high = $flag0_high
-let flag1_low = $flag1_low
-let flag1_high = $flag1_high
-let railed = ((flag0_low lt 0.2) | (flag0_low gt 0.8)) & ((flag0_high lt 0.2) | (flag0_high gt 0.8))
-let railed = railed & ((flag1_low lt 0.2) | (flag1_low gt 0.8)) & ((flag1_high lt 0.2) | (flag1_high gt 0.8))
-if railed = 0
-  echo "Error: a MATCH output did not reach a rail at an end of the search range"
+let flag_low = $flag_low
+let flag_high = $flag_high
+if ((flag_low gt 0.2) & (flag_low lt 0.8)) | ((flag_high gt 0.2) & (flag_high lt 0.8))
+  echo "Error: MATCH did not reach a rail at an end of the search range"
   quit 1
 end
-if ((flag0_low gt 0.5) = (flag0_high gt 0.5)) | ((flag1_low gt 0.5) = (flag1_high gt 0.5))
-  echo "Error: both ends of the search range give the same decision"
-  quit 1
-end
-if (flag0_low gt 0.5) | (flag1_low gt 0.5)
-  echo "Error: MATCH is high with ML below the reference"
+if (flag_low gt 0.5) | (flag_high lt 0.5)
+  echo "Error: the ends of the search range do not give a miss below and a match above"
   quit 1
 end
 
 * bisection
-* A step whose output stays between the rails landed within a few uV of the flip point, where
-* the latch hangs for longer than the run. That point is then the answer, but only once the
-* interval is narrower than 0.5 mV: further out the latch must decide, so a missed rail there
-* means the bench is broken.
-let settled0 = 0
-let settled1 = 0
-repeat 12
-  let middle0 = (low0 + high0) / 2
-  let middle1 = (low1 + high1) / 2
-  alter vstep0 dc = middle0
-  alter vstep1 dc = middle1
-  tran 20p 12n
-  let flag = v(match0)[length(v(match0)) - 1] / v(vdd)[0]
-  set flag0_middle = "$&flag"
-  let flag = v(match1)[length(v(match1)) - 1] / v(vdd)[0]
-  set flag1_middle = "$&flag"
-  setplot const
-  destroy all
-  let flag0_middle = $flag0_middle
-  let flag1_middle = $flag1_middle
-  let railed0 = (flag0_middle lt 0.2) | (flag0_middle gt 0.8)
-  let railed1 = (flag1_middle lt 0.2) | (flag1_middle gt 0.8)
-  if (settled0 = 0) & (railed0 = 0)
-    if (high0 - low0) gt 0.0005
-      echo "Error: MATCH0 did not reach a rail with ML0 $&middle0 V from the reference"
-      quit 1
-    end
-    let low0 = middle0
-    let high0 = middle0
-    let settled0 = 1
-  end
-  if (settled1 = 0) & (railed1 = 0)
-    if (high1 - low1) gt 0.0005
-      echo "Error: MATCH1 did not reach a rail with ML1 $&middle1 V from the reference"
-      quit 1
-    end
-    let low1 = middle1
-    let high1 = middle1
-    let settled1 = 1
-  end
-  if settled0 = 0
-    if flag0_middle gt 0.5
-      let high0 = middle0
+* A step whose output stays between the rails landed within a few uV of the flip point, where the
+* latch hangs for longer than the run. That point is then the answer, but only once the interval is
+* narrower than 0.5 mV: further out the latch must decide, so a missed rail there means a broken bench.
+let settled = 0
+repeat 11
+  if settled = 0
+    let middle = (low + high) / 2
+    alter vbisect dc = middle
+    tran 20p 12n
+    let level = v(flag)[length(v(flag)) - 1] / v(vdd)[0]
+    set flag_middle = "$&level"
+    setplot const
+    destroy all
+    let flag_middle = $flag_middle
+    if (flag_middle gt 0.2) & (flag_middle lt 0.8)
+      if (high - low) gt 0.0005
+        echo "Error: MATCH did not reach a rail with ML $&middle V from the reference"
+        quit 1
+      end
+      let low = middle
+      let high = middle
+      let settled = 1
     else
-      let low0 = middle0
-    end
-  end
-  if settled1 = 0
-    if flag1_middle gt 0.5
-      let high1 = middle1
-    else
-      let low1 = middle1
+      if flag_middle gt 0.5
+        let high = middle
+      else
+        let low = middle
+      end
     end
   end
 end
+let flip = (low + high) / 2
 
-let offset_mv = 1000 * (low0 + high0) / 2
-let offset1_mv = 1000 * (low1 + high1) / 2
+* monotonic in the input
+* Steps of 1.5 and 5 mV either side of the flip point must decide a miss below it and a match above.
+* A latch disturbed by its neighbour or by a late decision answers the other way at one of them.
+foreach step -0.005 -0.0015 0.0015 0.005
+  let point = flip + $step
+  alter vbisect dc = point
+  tran 20p 12n
+  let level = v(flag)[length(v(flag)) - 1] / v(vdd)[0]
+  set flag_point = "$&level"
+  setplot const
+  destroy all
+  let flag_point = $flag_point
+  let wanted = point gt flip
+  if ((flag_point gt 0.2) & (flag_point lt 0.8)) | ((flag_point gt 0.5) ne wanted)
+    echo "Error: the decision is not monotonic in the input: $&flag_point of the supply with ML $&point V from the reference, flip point $&flip V"
+    quit 1
+  end
+end
+
+let offset_mv = 1000 * flip
 echo "offset_mv = $&offset_mv"
-echo "offset1_mv = $&offset1_mv"
 quit 0
 .endc
 .end

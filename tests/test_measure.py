@@ -370,6 +370,12 @@ class SearchMeasure(unittest.TestCase):
         self.flags[3] = [20.3, 33.45]
         self.assertFigures(self.figures(), delay=4.00, errors=1, lead=0.30)
 
+    def test_missing_flag_counts(self):
+        # row 3 never sets in cycle 0: its flag is wrong there, and the delay of the flags that did move
+        # falls from 4.20 to 4.00 ns, so only the error count tells that the search was wrong
+        self.flags[3] = []
+        self.assertFigures(self.figures(), delay=4.00, errors=1)
+
     def test_half_level_counts(self):
         self.write()
         path = Path(self.folder) / "search.dat"
@@ -534,6 +540,12 @@ class SupplyMeasures(unittest.TestCase):
         write_waves(self.folder, "energy", self.times, {"ivdda": [-1e-3] * len(self.times)})
         self.assertAlmostEqual(run("energy", self.folder, self.cases)["energy_pj"], 36.0, places=3)
 
+    def test_energy_follows_the_supply(self):
+        # the same 1 mA at 1.62 V: 32.4 pJ a search, not the 36 pJ of a fixed 1.8 V
+        self.cases.write_text("window_ns 20 180 searches 8\n")
+        write_waves(self.folder, "energy", self.times, {"ivdda": [-1e-3] * len(self.times)})
+        self.assertAlmostEqual(run("energy", self.folder, self.cases, vdd=1.62)["energy_pj"], 32.4, places=3)
+
     def test_energy_counts_only_the_window(self):
         self.cases.write_text("window_ns 20 180 searches 8\n")
         current = [-1e-3 if 20 * NS <= t <= 100 * NS else 0.0 for t in self.times]
@@ -569,6 +581,19 @@ class SupplyMeasures(unittest.TestCase):
         bias = [-2e-6 if t <= 150 * NS else 6e-6 for t in self.times]
         write_waves(self.folder, "standby", self.times, {"ivdda": [-5e-6] * len(self.times), "ibias": bias})
         self.assertAlmostEqual(run("standby", self.folder, self.cases)["ibias_ua"], 2.0, delta=0.05)
+
+    def test_standby_supply_current_keeps_its_sign(self):
+        # a supply that takes 5 uA back reads -5 uA, never +5 uA
+        self.cases.write_text("window_ns 100 200\n")
+        write_waves(self.folder, "standby", self.times, {"ivdda": [5e-6] * len(self.times), "ibias": [1e-5] * len(self.times)})
+        self.assertAlmostEqual(run("standby", self.folder, self.cases)["idd_ua"], -5.0, delta=0.005)
+
+    def test_standby_averages_over_the_whole_window(self):
+        # 160 ns: 5 uA for its first 40 ns and 1 uA after, 2 uA on average (a fixed 100 ns gives 2.6 or 3.2 uA)
+        self.cases.write_text("window_ns 20 180\n")
+        current = [-5e-6 if t <= 60 * NS else -1e-6 for t in self.times]
+        write_waves(self.folder, "standby", self.times, {"ivdda": current, "ibias": [1e-5] * len(self.times)})
+        self.assertAlmostEqual(run("standby", self.folder, self.cases)["idd_ua"], 2.0, delta=0.02)
 
     def test_standby_without_bias_column_fails(self):
         self.cases.write_text("window_ns 100 200\n")

@@ -128,6 +128,12 @@ class RaceFit(unittest.TestCase):
         with self.assertRaises(Unusable):
             self.fit(sae=[(0, 0), *edge(0, 14.55), *edge(1, 20.5)])
 
+    def test_latch_delay_takes_the_last_flag_crossing(self):
+        # row 0's flag glitches up at 15.05 and back at 15.15 before it rises for good at 15.25
+        found = self.fit(match0=[(0, 0), *edge(0, 15.05, 0.02), *edge(1, 15.15, 0.02), *edge(0, 15.25)])
+        self.assertAlmostEqual(found["latch"][0][1] / NS, 0.7, places=6)
+        self.assertAlmostEqual(found["d_status"][0] / NS, 0.2, places=6)
+
 
 class RaceCycles(unittest.TestCase):
 
