@@ -10,9 +10,9 @@ came 4.6 ns after the falling edge instead of 3.6 ns.
 
 Probing the run at ss_cold showed where the time went. The replica crossed VREF 0.3 ns later (18.5 fF of
 route on RML), the detector took 1.67 ns from the crossing to its set pulse instead of 0.83 ns (6 to 8 fF
-of wire on each high-impedance node, 16 fF on Q), and each drawn latch took 1.3 ns from SAE_R to its flag
+of wire on each high-impedance node, 8.1 fF on Q), and each drawn latch took 1.3 ns from SAE_R to its flag
 instead of 0.45 ns. In the latch, regeneration took 0.47 ns on 14 fF of wire per node, and the set-reset
-latch and buffer another 0.5 ns, since q and q_b each carry 10 fF. The schematic latch of row 15 was not
+latch and buffer another 0.5 ns, since q and q_b carry 14.5 and 17.8 fF. The schematic latch of row 15 was not
 slowed, which is why the status dummy, also schematic, came too early.
 
 ## Fix
