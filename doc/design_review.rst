@@ -225,7 +225,7 @@ Review of the whole macro at typical
      - benches/blocks/vref_missing_tb.sp in make crossings: no SAE in restore, one in every search,
        DECIDED in every search and DONE low, at every crossing; benches/blocks/status_threshold_tb.sp
        for the dummy's threshold. The datasheet gives the VREF range, 0.10 V to 0.20 V at every corner,
-       from the search bench swept by tools/vref_sweep.py. The controller testbench checks the search
+       from the search bench swept by tools/pin_sweep.py. The controller testbench checks the search
        with VREF at 0 V, and tests/test_logic_bench.sh plants a model whose DONE ignores VREF.
    * - M4
      - search.sp and standby.sp claimed the detector starts tripped but set the armed state, so each run

@@ -2,7 +2,7 @@
 """Datasheet plots, outside CI: the match-line race at typical and the search figures across corners.
 
 Usage:
-  tools/plots.py race RUN_FOLDER OUT.png      race.dat of a tools/vref_sweep.py run at 0.2 V
+  tools/plots.py race RUN_FOLDER OUT.png      race.dat of a tools/pin_sweep.py vref run at 0.2 V
   tools/plots.py corners SPEC_FOLDER OUT.png   build/signoff/cam/spec of `signoff run signoff/cam.toml`
 """
 import pathlib

@@ -139,7 +139,7 @@ The plot is made by `tools/plots.py corners` from the search bench's run folders
 ![Match-line race at tt](search_race_tt.png)
 
 The race of the search at 70 ns of the search bench at tt, with key 0xA5C3 (schematic array with the
-extracted core, from `tools/vref_sweep.py --corner tt` at 0.2 V on 2026-12-22, drawn by
+extracted core, from `tools/pin_sweep.py vref --corner tt` at 0.2 V on 2026-12-22, drawn by
 `tools/plots.py race`). Row 0 matches and charges at the full row rate. Row 1 misses bit 0 and settles
 near 80 mV on one conducting stack, and row 3 misses every bit and stays at ground. The replica line
 rises at half the row rate and crosses VREF at about 72.7 ns. SAE reaches the far latch about 1.3 ns
@@ -147,7 +147,7 @@ later, when row 0 is near 0.68 V, and MATCH0 rises 0.8 ns after that.
 
 ## VREF range
 
-The search bench was run with the VREF source moved (`tools/vref_sweep.py`, 2026-12-22). Wrong bits
+The search bench was run with the VREF source moved (`tools/pin_sweep.py vref`, 2026-12-22). Wrong bits
 count flags, ADDR and HIT that differ from the expected ones.
 
 | VREF (V) | Corner | Wrong bits | Search delay (ns) | Margin (mV) |
