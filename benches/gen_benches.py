@@ -492,9 +492,10 @@ def search_deck(name, title, stim):
     probes.update({f"slb{i}": f"xdut.slb{i}" for i in range(BITS)})
     probes.update({f"ml{j}": f"xdut.ml{j}" for j in range(WORDS)})
     probes.update({f"ref{j}": latch_net(j, "ref") for j in range(WORDS)})
-    probes.update({"sae": "xdut.sae_r", "done": "DONE"})
+    probes.update({"sae": "xdut.sae_r", "done": "DONE", "chgb": "xdut.chgb_r", "vbp": "xdut.vbp", "vbc": "xdut.vbc"})
     pins = [f"MATCH{j}" for j in range(WORDS)] + [f"ADDR{i}" for i in range(4)] + ["HIT", "FORCED"]
-    columns = nets[:-2] + [pin.lower() for pin in pins[:WORDS]] + ["sae", "done"] + [pin.lower() for pin in pins[WORDS:]]
+    columns = (nets[:-2] + [pin.lower() for pin in pins[:WORDS]] + ["sae", "done"] + [pin.lower() for pin in pins[WORDS:]]
+               + ["chgb", "vbp", "vbc"])
     source = {**probes, **{pin.lower(): pin for pin in pins}}
     lines = [title, ".include benches/macro.inc",
              '.model cam_ctrl_vvp d_cosim simulation="ivlng" delay=0.2n sim_args=["$ROOT/build/rtl/cam_ctrl.vvp"]',

@@ -13,6 +13,9 @@ search    per search of the case file (timed, forced, or after a forced one):
           margin_mv     lowest matched ML minus highest single-miss ML at the sense (the first rise of SAE)
           kick_mv       smallest latch input, ML against its own sampled reference, 0.2 ns after the sense
           done_lead_ns  first rise of done after the sense minus the last MATCH edge, smallest of all searches
+          matched_ml_mv lowest matched ML at the sense
+          vbp_step_mv, vbc_step_mv  VBP and VBC in the first 0.5 ns after the sources switch on (CHGB_R falls),
+                        against their mean over the last 1 ns of restore; the largest deviation, with its sign
           errors, checks  MATCH, FORCED, ADDR and HIT of timed searches; MATCH against each latch's own
                         decision (ML above its reference at the late sense) and FORCED of forced ones
 energy    energy_pj: analog supply energy in the window over the number of searches
@@ -37,6 +40,8 @@ FORCED_WITHIN_NS = 3.0    # a forced sense fires, and its flags change, within t
 FORCED_FLAGS_NS = 6.0     # MATCH of a forced search is read this long after the edge
 REGISTERED_NS = 8.0       # FORCED, ADDR and HIT are read this long after the edge
 KICK_NS = 0.2             # the latch input after the kick is read this long after the sense
+SETTLED_NS = 1.0          # the bias is settled over this much of the end of restore
+STEP_NS = 0.5             # and its step is looked for this long after the sources switch on
 KINDS = ("timed", "after", "forced")
 CASES = {
     "function": ROOT / "tests/cases/function_cycles.txt",
@@ -258,10 +263,26 @@ def search_delay(waves, cases, vdd):
     return max(delays)
 
 
+def mean(waves, name, start, stop):
+    return waves.integral(name, start, stop) / (stop - start)
+
+
+def bias_step(waves, name, fall, rise, vdd):
+    """The largest deviation of a bias line from its settled value as the sources switch on, with its sign."""
+    on = [t for t in waves.crossings("chgb", vdd / 2, fall, rise) if waves.at("chgb", t + 0.05 * NS) < vdd / 2]
+    if not on:
+        raise Unusable(f"no fall of CHGB between {fall * 1e9:.3f} and {rise * 1e9:.3f} ns: the sources never switched on")
+    settled = mean(waves, name, fall - SETTLED_NS * NS, fall)
+    start, stop = on[0], on[0] + STEP_NS * NS
+    points = [start, stop] + [waves.time[k] for k in waves.segments(start, stop) if start <= waves.time[k] <= stop]
+    return max((waves.at(name, t) - settled for t in points), key=abs)
+
+
 def search(waves, cases, vdd):
     """Delay, margin and kick of the timed searches and the searches after a forced one; flags, FORCED,
     ADDR and HIT of every search; and how long after the last flag edge the done status rises."""
     delays, margins, kicks, leads, lines = [], [], [], [], []
+    highs, steps = [], {"vbp": [], "vbc": []}
     errors = checks = 0
 
     def check(cycle, name, when, wanted):
@@ -313,6 +334,7 @@ def search(waves, cases, vdd):
                 high = min(waves.at(f"ml{j}", instant) for j in matched)
                 low = max(waves.at(f"ml{j}", instant) for j in missed)
                 margins.append(high - low)
+                highs.append(high)
                 notes.append(f"matched ML {high:.3f} V, missed ML {low:.3f} V")
             if matched or missed:
                 after = instant + KICK_NS * NS
@@ -320,6 +342,10 @@ def search(waves, cases, vdd):
                            [waves.at(f"ref{j}", after) - waves.at(f"ml{j}", after) for j in missed])
                 kicks.append(kick)
                 notes.append(f"input after the kick {kick * 1e3:.1f} mV")
+            for line in steps:
+                step = bias_step(waves, line, fall, rise, vdd)
+                steps[line].append(step)
+                notes.append(f"{line.upper()} step {step * 1e3:+.1f} mV")
 
         if flag_edges:
             done = waves.rising("done", vdd / 2, instant, rise + REGISTERED_NS * NS)
@@ -330,11 +356,14 @@ def search(waves, cases, vdd):
             notes.append(f"done {lead * 1e9:.3f} ns after the last MATCH edge")
         lines.append(", ".join(notes))
 
-    for figure, values in (("delay", delays), ("margin", margins), ("kick", kicks), ("done lead", leads)):
+    for figure, values in (("delay", delays), ("margin", margins), ("kick", kicks), ("done lead", leads),
+                           ("bias step", steps["vbp"])):
         if not values:
             raise Unusable(f"{cases}: no cycle gives a {figure}")
     return [*lines, f"delay_ns = {max(delays) * 1e9:.4f}", f"margin_mv = {min(margins) * 1e3:.2f}",
             f"kick_mv = {min(kicks) * 1e3:.2f}", f"done_lead_ns = {min(leads) * 1e9:.4f}",
+            f"matched_ml_mv = {min(highs) * 1e3:.2f}", f"vbp_step_mv = {max(steps['vbp'], key=abs) * 1e3:.2f}",
+            f"vbc_step_mv = {max(steps['vbc'], key=abs) * 1e3:.2f}",
             f"errors = {errors}", f"checks = {checks}"]
 
 

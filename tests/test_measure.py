@@ -194,6 +194,10 @@ class SearchMeasure(unittest.TestCase):
     cycle 3, after the forced one: SAE falls at 70.25 (from the forced sense) and rises at 73.05. Search line
       at 70.25, MATCH at 73.85 and 74.25: delay 4.00 ns, margin 347.5 mV, kick 150 mV, done lead 0.40 ns.
     Checks: 22 for each timed or after search, 17 for the forced one.
+    Lowest matched ML at the sense: 397.5 mV (cycles 0 and 3).
+    CHGB falls 0.3 ns after each fall. VBP settles at 0.80 V and VBC at 0.45 V; the sources' switch-on
+    steps them by +12 and +4 mV (cycle 0), -7 and -9 mV (cycle 1) and +5 and 0 mV (cycle 3). The forced
+    search's +50 mV step is not counted, nor is a sag of 30 mV 1.7 ns into each race.
     """
 
     CASES = ("# cycle fall_ns rise_ns key kind matched_rows single_miss_rows\n"
@@ -221,6 +225,20 @@ class SearchMeasure(unittest.TestCase):
                    {2: ("ramp", 0.10), 6: ("flat", 0.05)},
                    {7: ("ramp", 0.15), 6: ("flat", 0.05)}]
         self.refs = {}
+        self.chgb = [10.3, 13.1, 30.3, 33.1, 50.3, 55.4, 70.3, 73.1]
+        # each cycle's bias step at switch-on (V)
+        self.vbp_steps = [0.012, -0.007, 0.050, 0.005]
+        self.vbc_steps = [0.004, -0.009, 0.050, 0.0]
+        self.vbp_restore = {}
+
+    def bias_points(self, settled, steps, restore=None):
+        points = [(0.0, settled)]
+        for k, ((fall, _), step) in enumerate(zip(self.CYCLES, steps)):
+            if restore and k in restore:
+                points += [((fall - 4.0) * NS, settled), ((fall - 3.9) * NS, restore[k]), ((fall - 1.5) * NS, settled)]
+            points += [((fall + 0.3) * NS, settled), ((fall + 0.4) * NS, settled + step), ((fall + 0.9) * NS, settled),
+                       ((fall + 1.9) * NS, settled), ((fall + 2.0) * NS, settled - 0.03), ((fall + 2.5) * NS, settled)]
+        return points
 
     def ml_points(self, row):
         points = [(0.0, 0.0)]
@@ -248,6 +266,9 @@ class SearchMeasure(unittest.TestCase):
             signals[f"ref{j}"] = self.refs.get(j, [(0.0, 0.2)])
         signals["sae"] = toggles(self.sae)
         signals["done"] = toggles(self.done)
+        signals["chgb"] = toggles(self.chgb, start=1)
+        signals["vbp"] = self.bias_points(0.80, self.vbp_steps, self.vbp_restore)
+        signals["vbc"] = self.bias_points(0.45, self.vbc_steps)
         signals.update(word_lines("addr", 4, [(t, addr) for t, _, addr, _ in self.registered]))
         signals["hit"] = digital([(t, hit) for t, _, _, hit in self.registered])
         signals["forced"] = digital([(t, forced) for t, forced, _, _ in self.registered])
@@ -259,8 +280,12 @@ class SearchMeasure(unittest.TestCase):
         self.write()
         return run("search", self.folder, self.cases)
 
-    def assertFigures(self, figures, delay=4.20, margin=317.5, kick=120.0, lead=0.30, errors=0, checks=83):
+    def assertFigures(self, figures, delay=4.20, margin=317.5, kick=120.0, lead=0.30, errors=0, checks=83,
+                      matched=397.5, vbp=12.0, vbc=-9.0):
         self.assertIsInstance(figures, dict, "measure.py refused the run")
+        self.assertAlmostEqual(figures["matched_ml_mv"], matched, delta=0.5)
+        self.assertAlmostEqual(figures["vbp_step_mv"], vbp, delta=0.3)
+        self.assertAlmostEqual(figures["vbc_step_mv"], vbc, delta=0.3)
         self.assertAlmostEqual(figures["delay_ns"], delay, delta=0.005)
         self.assertAlmostEqual(figures["margin_mv"], margin, delta=0.5)
         self.assertAlmostEqual(figures["kick_mv"], kick, delta=0.5)
@@ -309,7 +334,35 @@ class SearchMeasure(unittest.TestCase):
         # SAE rises in cycle 3 at 72.05 instead of 73.05: matched ML 0.2475 V, margin 197.5 mV; 0.2 ns later
         # the matched input is 0.2775 - 0.2 V: kick 77.5 mV
         self.sae[6] = 72.05
-        self.assertFigures(self.figures(), margin=197.5, kick=77.5)
+        self.assertFigures(self.figures(), margin=197.5, kick=77.5, matched=247.5)
+
+    def test_matched_ml_takes_the_lowest_row_in_either_order(self):
+        # cycle 1's row 15 ramps at 0.14 V/ns: 0.371 V at its sense, 2.65 ns into the ramp
+        self.ml[1][15] = ("ramp", 0.14)
+        self.assertFigures(self.figures(), margin=311.0, matched=371.0)
+        self.ml[1] = {0: ("ramp", 0.14), 15: ("ramp", 0.25), 1: ("flat", 0.06), 14: ("flat", 0.04)}
+        self.assertFigures(self.figures(), margin=311.0, matched=371.0)
+
+    def test_bias_step_keeps_its_sign(self):
+        self.vbp_steps[0] = -0.012
+        self.assertFigures(self.figures(), vbp=-12.0)
+
+    def test_bias_step_takes_the_largest_in_either_order(self):
+        # a -15 mV step in cycle 1 outweighs cycle 0's +12 mV; swapped, cycle 0's -15 mV does
+        self.vbp_steps[1] = -0.015
+        self.assertFigures(self.figures(), vbp=-15.0)
+        self.vbp_steps[:2] = [-0.015, 0.012]
+        self.assertFigures(self.figures(), vbp=-15.0)
+
+    def test_bias_step_is_against_the_end_of_restore(self):
+        # VBP climbs back from 0.70 V through cycle 1's restore and settles 1.5 ns before the fall: the
+        # earlier level must not enter the settled value
+        self.vbp_restore[1] = 0.70
+        self.assertFigures(self.figures())
+
+    def test_no_switch_on_fails(self):
+        self.chgb = [50.3, 55.4]
+        self.assertEqual(self.figures(), 1)
 
     def test_negative_margin_keeps_its_sign(self):
         # a single-miss row of cycle 0 above a matched one
@@ -402,7 +455,7 @@ class SearchMeasure(unittest.TestCase):
         self.assertEqual(self.figures(), 1)
 
     def test_missing_column_fails(self):
-        for column in ("done", "forced", "ref7", "sae"):
+        for column in ("done", "forced", "ref7", "sae", "chgb", "vbp", "vbc"):
             with self.subTest(column=column):
                 self.write(drop=(column,))
                 self.assertEqual(run("search", self.folder, self.cases), 1)
