@@ -3,7 +3,7 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 
-.PHONY: all rtl generated check-generated test sim logic signoff check clean crossings flow
+.PHONY: all rtl generated check-generated test sim logic signoff check clean crossings flow offset-sigma
 
 all: rtl
 
@@ -45,6 +45,10 @@ signoff: rtl layout
 # block benches at the crossings of the supply and temperature ranges, outside CI; rewrites doc/crossings.md
 crossings: rtl
 	$(PYTHON) tools/crossings.py -j 2
+
+# the sense latch's true offset sigma at tt, ss_cold and ff_hot from every device's sensitivity, outside CI
+offset-sigma:
+	$(PYTHON) tools/offset_sigma.py -j 2
 
 # the controller through the kit's stock OpenROAD flow into build/flow (flow/run, about a minute on one core)
 flow:
