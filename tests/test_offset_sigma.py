@@ -71,7 +71,7 @@ class Shares(unittest.TestCase):
     def test_known_answer(self):
         constants = offset_sigma.matching_constants(KIT)
         # sensitivities 1.0, -0.5 and 0.25 over a 5 mV step
-        flips = {"nominal": 10.0, "XA": 15.0, "XB": 7.5, "XC": 11.25}
+        flips = {"nominal": 9.0, "window": 10.0, "XA": 15.0, "XB": 7.5, "XC": 11.25}
         rows, total = offset_sigma.shares(devices(), flips, constants, step_mv=5.0)
         sigma_xa = 6 / math.sqrt(0.25)
         expected = math.sqrt((1.0 * sigma_xa) ** 2 + (0.5 * 3.0) ** 2 + (0.25 * 8.0) ** 2)
@@ -82,7 +82,7 @@ class Shares(unittest.TestCase):
 
     def test_step_scales_sensitivity(self):
         constants = offset_sigma.matching_constants(KIT)
-        flips = {"nominal": 0.0, "XA": 5.0, "XB": 0.0, "XC": 0.0}
+        flips = {"nominal": 0.0, "window": 0.0, "XA": 5.0, "XB": 0.0, "XC": 0.0}
         _, at_five = offset_sigma.shares(devices(), flips, constants, step_mv=5.0)
         _, at_ten = offset_sigma.shares(devices(), flips, constants, step_mv=10.0)
         self.assertAlmostEqual(at_five, 2 * at_ten)
@@ -102,29 +102,31 @@ class Worst(unittest.TestCase):
 
 class Log(unittest.TestCase):
     def test_parse(self):
-        flips = {"nominal": 1.5, "XA": -2.25, "XB": 3e-1, "XC": 0.0}
+        flips = {"nominal": 1.5, "window": 1.5, "XA": -2.25, "XB": 3e-1, "XC": 0.0}
         self.assertEqual(offset_sigma.parse_flips(log(flips), devices()), flips)
 
     def test_missing_device_fails(self):
         with self.assertRaises(OffsetSigmaError):
-            offset_sigma.parse_flips(log({"nominal": 1.5, "XA": 2.0, "XB": 3.0}), devices())
+            offset_sigma.parse_flips(log({"nominal": 1.5, "window": 1.5, "XA": 2.0, "XB": 3.0}), devices())
 
     def test_missing_nominal_fails(self):
         with self.assertRaises(OffsetSigmaError):
-            offset_sigma.parse_flips(log({"XA": 2.0, "XB": 3.0, "XC": 1.0}), devices())
+            offset_sigma.parse_flips(log({"window": 1.5, "XA": 2.0, "XB": 3.0, "XC": 1.0}), devices())
+        with self.assertRaises(OffsetSigmaError):
+            offset_sigma.parse_flips(log({"nominal": 1.5, "XA": 2.0, "XB": 3.0, "XC": 1.0}), devices())
 
     def test_garbled_number_fails(self):
-        text = log({"nominal": 1.5, "XA": 2.0, "XB": 3.0, "XC": 1.0}).replace("= 3.0", "= 3.0.1")
+        text = log({"nominal": 1.5, "window": 1.5, "XA": 2.0, "XB": 3.0, "XC": 1.0}).replace("= 3.0", "= 3.0.1")
         with self.assertRaises(OffsetSigmaError):
             offset_sigma.parse_flips(text, devices())
 
     def test_duplicate_fails(self):
-        text = log({"nominal": 1.5, "XA": 2.0, "XB": 3.0, "XC": 1.0}) + "flip_mv XA = 2.5\n"
+        text = log({"nominal": 1.5, "window": 1.5, "XA": 2.0, "XB": 3.0, "XC": 1.0}) + "flip_mv XA = 2.5\n"
         with self.assertRaises(OffsetSigmaError):
             offset_sigma.parse_flips(text, devices())
 
     def test_refused_step_fails(self):
-        text = log({"nominal": 1.5, "XA": 2.0, "XB": 3.0, "XC": 1.0}) + "offset_sigma_error XC MATCH did not reach a rail\n"
+        text = log({"nominal": 1.5, "window": 1.5, "XA": 2.0, "XB": 3.0, "XC": 1.0}) + "offset_sigma_error XC MATCH did not reach a rail\n"
         with self.assertRaises(OffsetSigmaError):
             offset_sigma.parse_flips(text, devices())
 

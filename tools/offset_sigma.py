@@ -183,6 +183,9 @@ def write_deck(devices, latch_text, bench_text):
     control = [".control", "save v(vdd) v(match)"]
     control.append(bisection("nominal", -NOMINAL_RANGE_MV / 1000, NOMINAL_RANGE_MV / 1000, NOMINAL_STEPS))
     control.append("let nominal = flip_mv / 1000")
+    # The nominal flip point once more on the devices' own grid, so that a device without effect reads
+    # exactly zero rather than the difference of two grids.
+    control.append(bisection("window", f"nominal - {WINDOW_MV / 1000}", f"nominal + {WINDOW_MV / 1000}", STEPS))
     for device in devices:
         source = f"v.xdut.vg{device.name.lower()}"
         control.append(f"alter {source} dc = {STEP_MV / 1000}")
@@ -210,7 +213,7 @@ def parse_flips(text, devices):
         if not math.isfinite(value):
             raise OffsetSigmaError(f"flip point of {match[1]} is not a number")
         flips[match[1]] = value
-    wanted = ["nominal"] + [device.name for device in devices]
+    wanted = ["nominal", "window"] + [device.name for device in devices]
     missing = [name for name in wanted if name not in flips]
     if missing:
         raise OffsetSigmaError("no flip point for " + ", ".join(missing))
@@ -221,7 +224,7 @@ def shares(devices, flips, constants, step_mv=STEP_MV):
     """Rows of (device, sensitivity, threshold sigma mV, offset sigma mV) and the total sigma in mV."""
     rows = []
     for device in devices:
-        sensitivity = (flips[device.name] - flips["nominal"]) / step_mv
+        sensitivity = (flips[device.name] - flips["window"]) / step_mv
         sigma_vth_mv = 1000 * threshold_sigma(device, constants)
         rows.append((device, sensitivity, sigma_vth_mv, abs(sensitivity) * sigma_vth_mv))
     total = math.sqrt(sum(row[3] ** 2 for row in rows))
