@@ -135,5 +135,43 @@ class Log(unittest.TestCase):
             offset_sigma.parse_flips("", devices())
 
 
+def sweep(flags):
+    return "\n".join(f"sweep_flag {offset} = {flag}" for offset, flag in flags.items()) + "\n"
+
+
+class Monotonic(unittest.TestCase):
+    def test_clean(self):
+        flags = {x: (1.0 if x > 0 else 0.0) for x in range(-5, 6)}
+        self.assertEqual(offset_sigma.check_monotonic(sweep(flags)), [])
+
+    def test_reversal_on_either_side(self):
+        flags = {x: (1.0 if x > 0 else 0.0) for x in range(-5, 6)}
+        flags[-3] = 1.0
+        self.assertEqual(offset_sigma.check_monotonic(sweep(flags)), [-3])
+        flags = {x: (1.0 if x > 0 else 0.0) for x in range(-5, 6)}
+        flags[4] = 0.0
+        self.assertEqual(offset_sigma.check_monotonic(sweep(flags)), [4])
+
+    def test_swapped_sign_is_all_reversed(self):
+        flags = {x: (0.0 if x > 0 else 1.0) for x in range(-5, 6)}
+        self.assertEqual(len(offset_sigma.check_monotonic(sweep(flags))), 10)
+
+    def test_incomplete_sweep_fails(self):
+        flags = {x: (1.0 if x > 0 else 0.0) for x in range(-5, 5)}
+        with self.assertRaises(OffsetSigmaError):
+            offset_sigma.check_monotonic(sweep(flags))
+
+    def test_undecided_fails(self):
+        flags = {x: (1.0 if x > 0 else 0.0) for x in range(-5, 6)}
+        flags[1] = 0.5
+        with self.assertRaises(OffsetSigmaError):
+            offset_sigma.check_monotonic(sweep(flags))
+
+    def test_garbled_fails(self):
+        flags = {x: (1.0 if x > 0 else 0.0) for x in range(-5, 6)}
+        with self.assertRaises(OffsetSigmaError):
+            offset_sigma.check_monotonic(sweep(flags).replace("= 1.0", "= 1.0x", 1))
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -30,6 +30,8 @@ WINDOW_MV = 20.0
 STEPS = 12
 NOMINAL_RANGE_MV = 100.0
 NOMINAL_STEPS = 15
+# the decision is checked for monotonicity this far either side of the nominal flip point, 1 mV a step
+MONOTONIC_MV = 5
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -174,6 +176,44 @@ end
 """
 
 
+def monotonic_sweep():
+    """Control lines that print MATCH at 1 mV steps around the nominal flip point."""
+    return f"""let offset = -{MONOTONIC_MV}
+repeat {2 * MONOTONIC_MV + 1}
+  alter vstep dc = nominal + offset / 1000
+  tran 10p 6.5n
+  let flag = v(match)[length(v(match)) - 1] / v(vdd)[0]
+  set flag_sweep = "$&flag"
+  setplot const
+  destroy all
+  let flag_sweep = $flag_sweep
+  echo "sweep_flag $&offset = $&flag_sweep"
+  let offset = offset + 1
+end
+"""
+
+
+def check_monotonic(text):
+    """Offsets in mV from the nominal flip point where the decision goes against the trend.
+
+    Below the flip point MATCH must be low and above it high; a missing or garbled sweep fails.
+    """
+    flags = {}
+    for line in text.splitlines():
+        if not line.startswith("sweep_flag "):
+            continue
+        match = re.fullmatch(rf"sweep_flag ({NUMBER}) = ({NUMBER})\s*", line)
+        if not match:
+            raise OffsetSigmaError(f"unreadable line: {line}")
+        flags[round(float(match[1]))] = float(match[2])
+    wanted = list(range(-MONOTONIC_MV, MONOTONIC_MV + 1))
+    if sorted(flags) != wanted:
+        raise OffsetSigmaError("the sweep around the flip point is incomplete")
+    if any(0.2 <= value <= 0.8 for value in flags.values()):
+        raise OffsetSigmaError("MATCH did not reach a rail in the sweep around the flip point")
+    return [offset for offset in wanted if offset != 0 and (flags[offset] > 0.5) != (offset > 0)]
+
+
 def write_deck(devices, latch_text, bench_text):
     """The offset bench with the instrumented latch and a bisection for every device."""
     include = ".include spice/sense_latch.spice"
@@ -183,6 +223,7 @@ def write_deck(devices, latch_text, bench_text):
     control = [".control", "save v(vdd) v(match)"]
     control.append(bisection("nominal", -NOMINAL_RANGE_MV / 1000, NOMINAL_RANGE_MV / 1000, NOMINAL_STEPS))
     control.append("let nominal = flip_mv / 1000")
+    control.append(monotonic_sweep())
     # The nominal flip point once more on the devices' own grid, so that a device without effect reads
     # exactly zero rather than the difference of two grids.
     control.append(bisection("window", f"nominal - {WINDOW_MV / 1000}", f"nominal + {WINDOW_MV / 1000}", STEPS))
@@ -259,9 +300,10 @@ def run_corner(corner, deck_text, devices, constants):
     log = ROOT / "build" / "run" / f"offset_sigma_{corner}-{corner}" / "run.log"
     if result.returncode != 0 or not log.exists():
         raise OffsetSigmaError(f"{corner}: ngspice failed\n{result.stderr[-2000:]}")
-    flips = parse_flips(log.read_text(), devices)
+    text = log.read_text()
+    flips = parse_flips(text, devices)
     rows, total = shares(devices, flips, constants)
-    return corner, rows, total, flips["nominal"]
+    return corner, rows, total, flips["nominal"], check_monotonic(text)
 
 
 def main(argv=None):
@@ -284,9 +326,12 @@ def main(argv=None):
         print(f"offset_sigma: {error}", file=sys.stderr)
         return 1
 
-    sigmas = {}
-    for corner, rows, total, nominal_mv in results:
+    sigmas, reversed_corners = {}, []
+    for corner, rows, total, nominal_mv, reversals in results:
         print(table(corner, rows, total, nominal_mv))
+        if reversals:
+            print(f"decision against the trend at {', '.join(f'{x:+d}' for x in reversals)} mV from the flip point")
+            reversed_corners.append(corner)
         print()
         sigmas[corner] = total
     area = sum(device.w * device.l for device in devices)
@@ -295,6 +340,11 @@ def main(argv=None):
         print(f"offset_sigma_{corner}_mv = {total:.2f}")
     corner, total = worst(sigmas)
     print(f"worst corner {corner}: {total:.2f} mV")
+    if reversed_corners:
+        # A sensitivity sum assumes a decision that is monotonic in the input near its flip point.
+        print(f"offset_sigma: decision not monotonic at {', '.join(reversed_corners)}, sigma not valid there",
+              file=sys.stderr)
+        return 1
     return 0
 
 
