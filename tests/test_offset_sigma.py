@@ -12,6 +12,7 @@ from offset_sigma import OffsetSigmaError  # noqa: E402
 
 KIT = (CASES / "offset_sigma_kit.spice").read_text()
 LATCH = (CASES / "offset_sigma_latch.spice").read_text()
+MODELS = (CASES / "offset_sigma_models.spice").read_text()
 
 
 def devices():
@@ -65,6 +66,42 @@ class Devices(unittest.TestCase):
         self.assertIn("VGXB gate_xb VREF dc 0", text)
         self.assertIn("XB out_b gate_xb tail VDD", text)
         self.assertIn("XCAP tail VSS", text)
+
+
+class ModelScale(unittest.TestCase):
+    def expressions(self, text=MODELS):
+        return {kind: offset_sigma.model_expressions(text, kind) for kind in ("nfet", "pfet")}
+
+    def test_nfet_scaled_inside_delvto(self):
+        constants = offset_sigma.matching_constants(KIT)
+        # XC is an nfet of 0.5/0.5: 4 mV um over 0.5 um, times 0.1/0.5 + 1
+        sigma = offset_sigma.threshold_sigma(devices()[2], constants, self.expressions())
+        self.assertAlmostEqual(sigma, 8e-3 * 1.2, places=12)
+
+    def test_pfet_draw_outside_the_scale(self):
+        constants = offset_sigma.matching_constants(KIT)
+        sigma = offset_sigma.threshold_sigma(devices()[1], constants, self.expressions())
+        self.assertAlmostEqual(sigma, 3e-3, places=12)
+
+    def test_missing_delvto_fails(self):
+        with self.assertRaises(OffsetSigmaError):
+            self.expressions(MODELS.replace("+ delvto = {swx_vth*(0.1/l+1)}", ""))
+
+    def test_missing_model_fails(self):
+        with self.assertRaises(OffsetSigmaError):
+            offset_sigma.model_expressions(MODELS, "nokit")
+
+    def test_delvto_without_the_draw_fails(self):
+        constants = offset_sigma.matching_constants(KIT)
+        text = MODELS.replace("+ delvto = {swx_vth*(0.1/l+1)}", "+ delvto = {0.01*(0.1/l+1)}")
+        with self.assertRaises(OffsetSigmaError):
+            offset_sigma.threshold_sigma(devices()[2], constants, self.expressions(text))
+
+    def test_garbled_expression_fails(self):
+        constants = offset_sigma.matching_constants(KIT)
+        text = MODELS.replace("+ delvto = {swx_vth*(0.1/l+1)}", "+ delvto = {swx_vth*(0.1/l+1))}")
+        with self.assertRaises(OffsetSigmaError):
+            offset_sigma.threshold_sigma(devices()[2], constants, self.expressions(text))
 
 
 class Shares(unittest.TestCase):

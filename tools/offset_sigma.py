@@ -5,8 +5,9 @@ Each device of spice/sense_latch.spice gets a voltage source in series with its 
 (benches/offset.sp, no mismatch) bisects the flip point once with every source at zero and once more
 with each source in turn at a small step, all in one ngspice run a corner. A device's sensitivity is
 the shift of the flip point over the step, and its share of the offset is that sensitivity times the
-sigma of its threshold, which the kit gives as a matching constant over the square root of the
-device's area. The shares add as variances.
+sigma of its threshold. The kit gives that as a matching constant over the square root of the
+device's area, which its nfet model then scales by geometry factors inside delvto; the sigma is taken
+from the model's own delvto expression. The shares add as variances.
 """
 import argparse
 import math
@@ -22,6 +23,7 @@ ROOT = Path(__file__).resolve().parent.parent
 LATCH = ROOT / "spice" / "sense_latch.spice"
 BENCH = ROOT / "benches" / "offset.sp"
 KIT_GLOBALS = Path("sky130A/libs.tech/combined/continuous/models_global.spice")
+KIT_MODELS = Path("sky130A/libs.tech/combined/continuous/models_fet.spice")
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 
 # gate step and the window around the nominal flip point that each device's bisection searches
@@ -119,9 +121,69 @@ def matching_constants(text):
     return constants
 
 
-def threshold_sigma(device, constants):
-    """Sigma of a device's threshold in V, from its area in um2."""
-    return constants[device.kind] / math.sqrt(device.w * device.l)
+class Unknown(dict):
+    """Names of the kit's expressions that are not given read as zero."""
+
+    def __missing__(self, key):
+        if key == "sqrt":
+            raise KeyError(key)
+        return 0.0
+
+
+def model_expressions(text, kind):
+    """The assignments (swx_vth, delvto and the like) of the kit's subcircuit for one device kind."""
+    body = re.search(rf"^\.subckt\s+sky130_fd_pr__{kind}_01v8\s(.*?)^\.ends", text, re.S | re.M)
+    if not body:
+        raise OffsetSigmaError(f"no model subcircuit for {kind}_01v8")
+    cards = []
+    for line in body[1].splitlines():
+        if line.startswith("*") or not line.strip():
+            continue
+        if line.startswith("+") and cards:
+            cards[-1] += " " + line[1:]
+        else:
+            cards.append(line)
+    expressions = {}
+    for card in cards:
+        for name, expression in re.findall(r"(\w+)\s*=\s*\{([^{}]*)\}", card):
+            expressions[name] = expression
+    if "delvto" not in expressions:
+        raise OffsetSigmaError(f"no delvto in the model of {kind}_01v8")
+    return expressions
+
+
+def evaluate(expression, names):
+    python = expression.replace("AGAUSS(0,1.0,1)", "agauss")
+    if not re.fullmatch(r"[\w\s.+\-*/()]*", python):
+        raise OffsetSigmaError(f"unreadable kit expression: {expression}")
+    try:
+        return float(eval(python, {"__builtins__": {}, "sqrt": math.sqrt}, names))
+    except (ArithmeticError, SyntaxError, TypeError, ValueError) as error:
+        raise OffsetSigmaError(f"kit expression {expression}: {error}") from None
+
+
+def threshold_sigma(device, constants, expressions=None):
+    """Sigma of a device's threshold in V, from its area in um2 and the model's delvto.
+
+    Without the model's expressions this is the bare matching constant over the square root of the
+    area. With them, delvto is evaluated at one and at zero standard deviations of the kit's draw.
+    """
+    bare = constants[device.kind] / math.sqrt(device.w * device.l)
+    if expressions is None:
+        return bare
+    shifts = []
+    for draw in (1.0, 0.0):
+        names = Unknown(l=device.l, w=device.w, mult=1.0, mismatch_factor=1.0, MC_MM_SWITCH=1.0, agauss=draw)
+        names[f"sw_mm_vth0_sky130_fd_pr__{device.kind}_01v8"] = constants[device.kind]
+        # the kit's own intermediate sums (swx_vth), not the instance's geometry cards
+        for name, expression in expressions[device.kind].items():
+            if name.startswith("swx_"):
+                names[name] = evaluate(expression, names)
+        shifts.append(evaluate(expressions[device.kind]["delvto"], names))
+    sigma = abs(shifts[0] - shifts[1])
+    if sigma <= 0:
+        raise OffsetSigmaError(f"{device.name}: the model's delvto does not follow the mismatch draw")
+    return sigma
 
 
 def instrumented_latch(lines, devices, others):
@@ -261,12 +323,12 @@ def parse_flips(text, devices):
     return flips
 
 
-def shares(devices, flips, constants, step_mv=STEP_MV):
+def shares(devices, flips, constants, step_mv=STEP_MV, expressions=None):
     """Rows of (device, sensitivity, threshold sigma mV, offset sigma mV) and the total sigma in mV."""
     rows = []
     for device in devices:
         sensitivity = (flips[device.name] - flips["window"]) / step_mv
-        sigma_vth_mv = 1000 * threshold_sigma(device, constants)
+        sigma_vth_mv = 1000 * threshold_sigma(device, constants, expressions)
         rows.append((device, sensitivity, sigma_vth_mv, abs(sensitivity) * sigma_vth_mv))
     total = math.sqrt(sum(row[3] ** 2 for row in rows))
     return rows, total
@@ -290,7 +352,7 @@ def table(corner, rows, total, nominal_mv):
     return "\n".join(lines)
 
 
-def run_corner(corner, deck_text, devices, constants):
+def run_corner(corner, deck_text, devices, constants, expressions):
     folder = ROOT / "build" / "offset_sigma"
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"offset_sigma_{corner}.sp"
@@ -302,7 +364,7 @@ def run_corner(corner, deck_text, devices, constants):
         raise OffsetSigmaError(f"{corner}: ngspice failed\n{result.stderr[-2000:]}")
     text = log.read_text()
     flips = parse_flips(text, devices)
-    rows, total = shares(devices, flips, constants)
+    rows, total = shares(devices, flips, constants, expressions=expressions)
     return corner, rows, total, flips["nominal"], check_monotonic(text)
 
 
@@ -317,11 +379,17 @@ def main(argv=None):
         if not kit.exists():
             raise OffsetSigmaError(f"no kit model file {kit}")
         constants = matching_constants(kit.read_text())
+        models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_MODELS
+        if not models.exists():
+            raise OffsetSigmaError(f"no kit model file {models}")
+        models_text = models.read_text()
+        expressions = {kind: model_expressions(models_text, kind) for kind in ("nfet", "pfet")}
         lines = subckt_lines(LATCH.read_text(), "sense_latch")
         devices, others = parse_devices(lines)
         deck_text = write_deck(devices, instrumented_latch(lines, devices, others), BENCH.read_text())
         with ThreadPoolExecutor(max_workers=max(1, min(args.jobs, 2))) as pool:
-            results = list(pool.map(lambda corner: run_corner(corner, deck_text, devices, constants), args.corners))
+            results = list(pool.map(lambda corner: run_corner(corner, deck_text, devices, constants, expressions),
+                                    args.corners))
     except OffsetSigmaError as error:
         print(f"offset_sigma: {error}", file=sys.stderr)
         return 1
