@@ -248,3 +248,83 @@ Review of the whole macro at typical
        detector's comparator now runs only while the sources charge, and the second replica row holds
        its search lines, so the macro stays under 12 pJ.
      - search_energy at tt; latch_offset_sigma.
+
+
+Review of the drawn core and the whole macro
+--------------------------------------------
+
+The landed tree with the drawn core was run again and read as a design review: a clean-clone CI run, the
+energy deck with the rows' latch wire, the search deck with the detector, bias and latch nodes saved, ten
+mismatch seeds at ss_cold, each latch device's offset sensitivity, the core's extraction net by net, and
+planted errors in copies of the measurement scripts. Its cases are E1 to E9. Several of their fixes form
+the second cut of the row periphery, which was built but missed the energy and delay limits once drawn
+(the note "Row tile: the second cut missed the energy and delay limits once drawn"); those cases stay
+open here, and signoff/pending says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - Rows 2 to 15 are simulated without the wire that their latches carry. With it the energy rises
+       from 11.95 pJ to 14 to 16 pJ.
+     - serious
+     - Open. A drawn row tile stepped for every row is the fix; its first drawing gave 13.7 pJ at tt.
+     - To come: search_energy, search_delay and search_mismatch_delay with every row's tile extracted.
+   * - E2
+     - The latch's true offset sigma is about 10 mV by design, because the regenerative pfets reach the
+       input nearly ungained and the minimum switches add 2 to 3 mV.
+     - serious
+     - Open in the macro. `make offset-sigma` (tools/offset_sigma.py) now gives the true sigma as a
+       sensitivity sum over every device. A double-tail latch reached 5.5 to 6.4 mV on the schematic.
+     - core_offset_sigma and core_offset_sigma_row1 in signoff/pending; `make offset-sigma`, with its
+       figures in the datasheet.
+   * - E3
+     - The core's offset bench bisected both rows in one run, and row 1 was judged nowhere.
+     - serious
+     - The bench bisects one row at a time with the other held 100 mV under the reference, and refuses a
+       decision that is not monotonic 1.5 and 5 mV either side of the flip point.
+     - tests/test_core_offset.sh plants a non-monotonic decision; row core_offset_sigma_row1 at ff_hot
+       (in signoff/pending with its figure).
+   * - E4
+     - The sense comes about 2 ns later than the margin needs, with a matched match line at four times
+       VREF.
+     - serious
+     - Open in the macro. The search bench now prints matched_ml_mv, the lowest matched line at the
+       sense, at every corner.
+     - search_mismatch_delay in signoff/pending; matched_ml_mv.
+   * - E5
+     - The held bias does not hold, so the bias runs 14 ns of every cycle (1.78 pJ).
+     - serious
+     - Open in the macro. The search bench now prints vbp_step_mv and vbc_step_mv, the bias lines at the
+       start of the race against their settled values.
+     - vbp_step_mv and vbc_step_mv at every corner; search_energy.
+   * - E6
+     - The drawn core is not pitch-matched, and its script holds a channel router, a port escaper and a
+       second primitive library.
+     - serious
+     - Open. The row tile's first drawing is described in the note on the second cut.
+     - To come: DRC and LVS of cam_core and of the tile.
+   * - E7
+     - The one-search mismatch deck never judged its flags.
+     - serious
+     - Rows hold search_mc.errors at 0 over the samples at ss_cold and at 85 C.
+     - search_mismatch_errors and search_slow_hot_errors; tests/test_measure.py plants a missing flag.
+   * - E8
+     - No circuit fault is shown to move a figure of the model, and latch_tail_narrow was caught by
+       24 ps only.
+     - serious
+     - latch_tail_narrow has a second entry on search_slow_hot. The model bench prints its fitted
+       figures (i_row_ua, r_stack_kohm, replica_ratio). A row on one of them with a fault aimed at it is
+       open.
+     - faults of signoff/cam.toml.
+   * - E9
+     - Figures named no run or the wrong one, and the 2-core CI time was CPU time halved.
+     - moderate
+     - The README names the run of every figure, and its 2-core time is called an estimate.
+     - README and datasheet.
