@@ -113,7 +113,15 @@ lead on the last flag grew by 0.08 ns to 0.18 ns at every corner.
 The flow rows are the flow's own slow and fast Liberty corners, listed under tt. The core's latch
 offset rows run at tt, ss_cold and ff_hot, the three corners that its configuration holds. The
 latch offset row of the macro drives one schematic sense latch from a real single-miss row, and the
-row of the drawn core bisects both extracted latches of the core with its own bench.
+rows of the drawn core bisect one extracted latch at a time with the other held 100 mV under the
+reference, row 0 at all three corners and row 1 at ff_hot.
+
+A 30-sample sigma scatters by about 13 % around the true figure, so the latch is also judged by a
+sensitivity sum over every device (`make offset-sigma`, tools/offset_sigma.py, schematic latch in the
+offset bench, run 2026-12-23): 9.23 mV at tt and 10.93 mV at ff_hot. The regenerative pfets XM14 and
+XM15 give 70 % of the variance at ff_hot and the input pair 29 %, because the pair's gain ahead of the
+regeneration is small. This is why the core's offset rows fail and why a lucky draw passes the macro's
+own offset row.
 
 Rows that the project added, on the same run:
 
