@@ -143,13 +143,17 @@ make flow        # the controller through the kit's stock OpenROAD flow into bui
 make layout      # draws cam_core in Magic into build/layout/ (make layout-png redraws its picture)
 make check       # builds from source, runs the short tests and signoff on both configurations
 make crossings   # block benches at the crossings of the supply and temperature ranges (doc/crossings.md)
+make offset-sigma  # the sense latch's true offset sigma at tt, ss_cold and ff_hot, a sensitivity sum over every device
 ```
 
 The model bench fits the real-valued model at one corner and times it against the search bench, with
 `signoff sim signoff/cam.toml model --corner ss_cold`; doc/model.md describes the model and its fits.
 
 tools/spice_run runs one deck at one corner outside signoff; for the macro's decks it draws and extracts
-the core first, so a hand run simulates what signoff simulates. `make check` runs signoff on the macro's
+the core first, so a hand run simulates what signoff simulates, and with --schematic-core it runs them on
+the core's schematic instead. The search bench also prints the lowest matched match line at the sense
+(matched_ml_mv) and the bias lines at the start of the race against their settled values (vbp_step_mv,
+vbc_step_mv), which no row holds yet. `make check` runs signoff on the macro's
 configuration and on the core's side by side (tools/run_signoff takes the job counts from the cores and
 the memory); .ci/run calls it and prints signoff/pending, each stage's time and the CPU time.
 
