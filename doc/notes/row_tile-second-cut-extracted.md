@@ -28,6 +28,7 @@ drivers, whose lines now cross every tile beside supply shields.
 
 Not made yet. The next cut draws the detector and the bias generator as two-row blocks like the tile,
 with the comparator's nodes a few um long, shields VBC from the match line, shortens RML, and sizes the
-latch's resets, second stage and flag latch for the drawn wire (a resized latch decided in 1.18 ns at
-tt and 1.84 ns at ss_cold on the same tile). A reference capacitor no taller than 2.15 um would let the
+latch's resets, second stage and flag latch for the drawn wire. A latch resized for that wire decided in
+1.18 ns at tt and 1.84 ns at ss_cold on the same tile, but took the search to 14.5 pJ at tt, so the
+energy must come from shorter wire (the column lines, the core's blocks), not from stronger devices. A reference capacitor no taller than 2.15 um would let the
 tile shrink to the cell's 3.75 um pitch.
