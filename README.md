@@ -48,7 +48,9 @@ The macro's figures come from the extracted core (Magic, capacitance only) insid
 the controller co-simulated in Icarus through ngspice's d_cosim, except where the table says schematic.
 They are from `signoff run signoff/cam.toml` and `signoff run signoff/cam_core.toml` as `make check` runs
 them (build/signoff/cam/report.json and build/signoff/cam_core/report.json), on the tree that this README
-describes. That run is the fresh-clone run of .ci/run on commit e8aeac1 (2026-12-22).
+describes. That run is the fresh-clone run of .ci/run on commit 1ad2a13 (2026-12-23); the commits after it
+change tools and documents only. Its figures match those of the run on commit e8aeac1 within 0.01 ns and
+1 mV, except the core's offset rows, which bisect one row at a time since then.
 
 | Row | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
@@ -59,6 +61,7 @@ describes. That run is the fresh-clone run of .ci/run on commit e8aeac1 (2026-12
 | Matched minus single-miss ML at the sense | 80 mV or more | 517 mV | ff_hot (worst) | extracted core |
 | Latch offset sigma, untrimmed, 30 samples | 10 mV or less | 6.78 mV (mean +6.1 mV) | tt | schematic latch on a real row |
 | Core latch offset sigma, 30 samples | 10 mV or less | 12.5 mV, not met (11.0 mV at tt) | ff_hot (worst) | extracted core |
+| Core latch offset sigma of row 1, 30 samples | 10 mV or less | 10.9 mV, not met | ff_hot | extracted core |
 | Energy per search, analog supply | 12 pJ or less | 11.95 pJ | tt, 50 MHz | extracted core |
 | Energy per search, stretch | 6 pJ or less | 11.95 pJ, not met | tt | extracted core |
 | Standby current, clock stopped | 10 uA or less | 0.30 uA | ff_hot | extracted core |
@@ -157,13 +160,12 @@ vbc_step_mv), which no row holds yet. `make check` runs signoff on the macro's
 configuration and on the core's side by side (tools/run_signoff takes the job counts from the cores and
 the memory); .ci/run calls it and prints signoff/pending, each stage's time and the CPU time.
 
-On a fresh clone of commit e8aeac1 with 8 cores and an empty HOME, .ci/run took 23 minutes of wall time
-and 143 CPU minutes (140 user, 3 system): the short tests 2.5 minutes, then both configurations side by
-side, the macro's on 6 jobs (21 minutes, of which the planted faults took 1) and the core's on 2. Read
-from the run folders, the function bench takes about 38 CPU minutes over its five corners, the core's 90
-offset samples 26, the model bench 20, the search bench 18, the wake bench 15, the one-search mismatch
-deck 11 and the schematic latch's offset samples 6. On a 2-core machine it would come to about 75
-minutes.
+On a fresh clone of commit 1ad2a13 with an empty HOME, held to 4 of the machine's 8 cores
+(`taskset -c 4-7 .ci/run`, 2026-12-23), .ci/run took 47 minutes of wall time and 171 CPU minutes (168 user,
+3 system): the short tests 3 minutes, then both configurations side by side, the macro's on 4 jobs and the
+core's on 2 (44 minutes). The core's offset rows took 38 minutes on their 2 jobs, since row 1's own row
+added 30 samples; their runs are a third shorter since that run. On a 2-core machine it would take about 86 minutes, half the CPU time; that is an
+estimate, not a run.
 
 ## Layout of the repository
 

@@ -85,7 +85,7 @@ draw about 90 uA at tt. The bias input keeps drawing IBIAS in either state.
 
 Every row of the specification is judged by `signoff run signoff/cam.toml` on the transistor benches,
 with the drawn core extracted (capacitance only) inside the schematic array, and by
-`signoff run signoff/cam_core.toml` on the drawn core alone. The figures below are from the run of .ci/run on a fresh clone of commit e8aeac1 on 2026-12-22 (`make check`, both configurations).
+`signoff run signoff/cam_core.toml` on the drawn core alone. The figures below are from the run of .ci/run on a fresh clone of commit e8aeac1 on 2026-12-22 (`make check`, both configurations), except the drawn core's offset rows, which are from the run on commit 1ad2a13 on 2026-12-23; that run gave the other figures within 0.01 ns and 1 mV.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_hot | fs_cold | Source |
 |---|---|---|---|---|---|---|---|
@@ -94,7 +94,8 @@ with the drawn core extracted (capacitance only) inside the schematic array, and
 | Search delay, stretch goal (ns) | 4 or less | 4.83 | 5.90 | 4.14 | 5.35 | 5.34 | extracted core, not met |
 | Matched minus single-miss ML at the sense (mV) | 80 or more | 534 | 546 | 517 | 569 | 521 | extracted core |
 | Latch offset sigma, 30 samples (mV) | 10 or less | 6.78 (mean +6.1) | | | | | schematic latch on a real row |
-| Latch offset sigma of the drawn core, 30 samples (mV) | 10 or less | 11.0 (mean +5.8) | 8.9 (mean +4.0) | 12.5 (mean +9.2) | | | extracted core, not met |
+| Latch offset sigma of the drawn core, row 0, 30 samples (mV) | 10 or less | 11.0 (mean +5.6) | 8.9 (mean +3.8) | 12.5 (mean +9.0) | | | extracted core, not met |
+| Latch offset sigma of the drawn core, row 1, 30 samples (mV) | 10 or less | | | 10.9 (mean -0.4) | | | extracted core, not met |
 | Energy per search, 50 MHz, random keys (pJ) | 12 or less | 11.95 | | | | | extracted core |
 | Energy per search, stretch goal (pJ) | 6 or less | 11.95 | | | | | extracted core, not met |
 | Standby current, clock stopped (uA) | 10 or less | | | 0.30 | | | extracted core |
