@@ -83,8 +83,7 @@ BFLAG flag 0 V = (1 - {row}) * v(match0) + {row} * v(match1)
 .control
 * Only alter and tran step the input: a reset would draw the kit's mismatch terms again, so every
 * step would see a different latch. A step that lands within tens of uV of the flip point can take
-* several ns to reach a rail at ss_cold, so each run lasts 6.4 ns past the sense edge. That gave the
-* same flip points as 10.5 ns on seeds 1 to 3 at ss_cold and ff_hot (schematic core, 2026-12-23).
+* several ns to reach a rail at ss_cold, so each run lasts 10.5 ns past the sense edge.
 set num_threads=1
 save v(vdd) v(flag)
 let low = -0.1
@@ -92,13 +91,13 @@ let high = 0.1
 
 * ends of the range
 alter vbisect dc = low
-tran 20p 8n
+tran 20p 12n
 let level = v(flag)[length(v(flag)) - 1] / v(vdd)[0]
 set flag_low = "$&level"
 setplot const
 destroy all
 alter vbisect dc = high
-tran 20p 8n
+tran 20p 12n
 let level = v(flag)[length(v(flag)) - 1] / v(vdd)[0]
 set flag_high = "$&level"
 setplot const
@@ -124,7 +123,7 @@ repeat 11
   if settled = 0
     let middle = (low + high) / 2
     alter vbisect dc = middle
-    tran 20p 8n
+    tran 20p 12n
     let level = v(flag)[length(v(flag)) - 1] / v(vdd)[0]
     set flag_middle = "$&level"
     setplot const
@@ -155,7 +154,7 @@ let flip = (low + high) / 2
 foreach step -0.005 -0.0015 0.0015 0.005
   let point = flip + $step
   alter vbisect dc = point
-  tran 20p 8n
+  tran 20p 12n
   let level = v(flag)[length(v(flag)) - 1] / v(vdd)[0]
   set flag_point = "$&level"
   setplot const

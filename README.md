@@ -162,10 +162,10 @@ the memory); .ci/run calls it and prints signoff/pending, each stage's time and 
 
 On a fresh clone of commit 1ad2a13 with an empty HOME, held to 4 of the machine's 8 cores
 (`taskset -c 4-7 .ci/run`, 2026-12-23), .ci/run took 47 minutes of wall time and 171 CPU minutes (168 user,
-3 system): the short tests 3 minutes, then both configurations side by side, the macro's on 4 jobs and the
-core's on 2 (44 minutes). The core's offset rows took 38 minutes on their 2 jobs, since row 1's own row
-added 30 samples; their runs are a third shorter since that run. On a 2-core machine it would take about 86 minutes, half the CPU time; that is an
-estimate, not a run.
+3 system): the short tests 3 minutes, then both configurations side by side (44 minutes), of which the
+core's offset rows took 38 minutes on 2 jobs, since row 1's own row added 30 samples. On a 2-core machine
+it would take about 86 minutes, half the CPU time; that is an estimate, not a run. Two ways to shorten it
+failed and were taken back (the notes on the sign-off job counts and on the core offset bench's length).
 
 ## Layout of the repository
 
