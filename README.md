@@ -160,12 +160,14 @@ vbc_step_mv), which no row holds yet. `make check` runs signoff on the macro's
 configuration and on the core's side by side (tools/run_signoff takes the job counts from the cores and
 the memory); .ci/run calls it and prints signoff/pending, each stage's time and the CPU time.
 
-On a fresh clone of commit 1ad2a13 with an empty HOME, held to 4 of the machine's 8 cores
-(`taskset -c 4-7 .ci/run`, 2026-12-23), .ci/run took 47 minutes of wall time and 171 CPU minutes (168 user,
-3 system): the short tests 3 minutes, then both configurations side by side (44 minutes), of which the
-core's offset rows took 38 minutes on 2 jobs, since row 1's own row added 30 samples. On a 2-core machine
-it would take about 86 minutes, half the CPU time; that is an estimate, not a run. Two ways to shorten it
-failed and were taken back (the notes on the sign-off job counts and on the core offset bench's length).
+On a fresh clone of commit dda12dc with 8 cores and an empty HOME (2026-12-23), .ci/run took 22 minutes
+of wall time and 147 CPU minutes (144 user, 3 system): the short tests 2.5 minutes, then both
+configurations side by side, the macro's on 6 jobs and the core's on 2 (19 minutes). Commit 1ad2a13, whose
+circuits and benches are the same, held to 4 cores (`taskset -c 4-7 .ci/run`), took 47 minutes and 171
+CPU minutes, of which the core's offset rows took 38 minutes on their 2 jobs, since row 1's own row added 30 samples. On a
+2-core machine it would take about 75 to 85 minutes; that is an estimate from the CPU time, not a run.
+Two ways to shorten it failed and were taken back (the notes on the sign-off job counts and on the core
+offset bench's length).
 
 ## Layout of the repository
 
