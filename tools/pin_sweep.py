@@ -5,6 +5,8 @@ with mismatch seeds where asked.
 Usage: tools/pin_sweep.py vref|ibias [--deck search|search_mc] [--corner tt] [--levels 0.1,0.2]
                           [--seeds 0] [-j 2]
 
+The corner is a sign-off corner or a point written out as tools/spice_run takes it (ss/85/1.62/1.14/high).
+
 Levels are in V for vref and in uA for ibias. With --seeds N each level runs the kit's mismatch
 models with seeds 1 to N, and the table gives the worst of them.
 """
@@ -57,10 +59,10 @@ def run(name, path, corner, seed, deck):
     """Figures of one run, or None with the reason."""
     command = [os.path.join(ROOT, "tools/spice_run"), path, corner] + ([str(seed)] if seed else [])
     simulation = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    folder = os.path.join(ROOT, "build/run", f"{name}-{corner}" + (f"-{seed}" if seed else ""))
+    folder = os.path.join(ROOT, "build/run", f"{name}-{corner.replace('/', '_')}" + (f"-{seed}" if seed else ""))
     if simulation.returncode != 0:
         return None, f"ngspice failed: {' '.join(simulation.stderr.strip().splitlines()[-1:])}"
-    environment = dict(os.environ, SIGNOFF_VDD=str(CORNER_VDD[corner]))
+    environment = dict(os.environ, SIGNOFF_VDD=str(supply(corner)))
     measure = subprocess.run([sys.executable, os.path.join(ROOT, "benches/measure.py"), "search", "--dir", folder,
                               "--cases", os.path.join(ROOT, CASES[deck])],
                              cwd=ROOT, capture_output=True, text=True, env=environment)
@@ -73,6 +75,24 @@ def run(name, path, corner, seed, deck):
             figures[found.group(1)] = float(found.group(2))
     missing = [name for name in FIGURES if name not in figures]
     return (None, f"no {', '.join(missing)}") if missing else (figures, "")
+
+
+def supply(corner):
+    """Supply of a sign-off corner, or the third field of a point written out."""
+    if corner in CORNER_VDD:
+        return CORNER_VDD[corner]
+    fields = corner.split("/")
+    if len(fields) != 5:
+        raise argparse.ArgumentTypeError(f"unknown corner {corner}")
+    try:
+        return float(fields[2])
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"no supply in {corner}") from None
+
+
+def corner_name(text):
+    supply(text)
+    return text
 
 
 def worst(results):
@@ -89,7 +109,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("pin", choices=sorted(SOURCES))
     parser.add_argument("--deck", default="search", choices=sorted(CASES))
-    parser.add_argument("--corner", default="tt", choices=sorted(CORNER_VDD))
+    parser.add_argument("--corner", default="tt", type=corner_name)
     parser.add_argument("--levels")
     parser.add_argument("--seeds", type=int, default=0)
     parser.add_argument("-j", type=int, default=2)
