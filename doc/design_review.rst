@@ -185,7 +185,8 @@ Review of the whole macro at typical
        (22 fF of wire against 11 fF on the drawn reference node); rows 2 to 15 carry the difference,
        11 fF, as their estimated route, and the offset bench's row carries it too. The latch was then
        redrawn as a mirror image of itself, which took its systematic offset from 25 to 69 mV down to
-       under 8 mV, and its regenerative nfets grew to 0.72 um2 for the sigma at ff_hot.
+       under 8 mV. Its regenerative nfets grew to 0.72 um2 for the sigma at ff_hot, and went back to
+       0.36 um2 under E10, since the sensitivity sum gives them 2 % of the variance.
      - core_offset_sigma on the extracted core at tt, ss_cold and ff_hot (signoff/cam_core.toml).
    * - V7
      - SAE_R, CHGB_R, MLRST_R, ARM_R, VBP, VBC and VREF crossed the rows with no wire load.
@@ -256,10 +257,10 @@ Review of the drawn core and the whole macro
 The landed tree with the drawn core was run again and read as a design review: a clean-clone CI run, the
 energy deck with the rows' latch wire, the search deck with the detector, bias and latch nodes saved, ten
 mismatch seeds at ss_cold, each latch device's offset sensitivity, the core's extraction net by net, and
-planted errors in copies of the measurement scripts. Its cases are E1 to E9. Several of their fixes form
-the second cut of the row periphery, which was built but missed the energy and delay limits once drawn
-(the note "Row tile: the second cut missed the energy and delay limits once drawn"); those cases stay
-open here, and signoff/pending says so.
+planted errors in copies of the measurement scripts. Its cases are E1 to E9, and E10 came later. Several
+of their fixes form the second cut of the row periphery, which was built but missed the energy and delay
+limits once drawn (the note "Row tile: the second cut missed the energy and delay limits once drawn");
+those cases stay open here, and signoff/pending says so.
 
 .. list-table::
    :header-rows: 1
@@ -282,7 +283,7 @@ open here, and signoff/pending says so.
      - serious
      - Open in the macro. `make offset-sigma` (tools/offset_sigma.py) now gives the true sigma as a
        sensitivity sum over every device. A double-tail latch reached 5.5 to 6.4 mV on the schematic.
-     - core_offset_sigma and core_offset_sigma_row1 in signoff/pending; `make offset-sigma`, with its
+     - core_offset_sigma, and core_offset_sigma_row1 in signoff/pending; `make offset-sigma`, with its
        figures in the datasheet.
    * - E3
      - The core's offset bench bisected both rows in one run, and row 1 was judged nowhere.
@@ -328,3 +329,8 @@ open here, and signoff/pending says so.
      - moderate
      - The README names the run of every figure, and its 2-core time is called an estimate.
      - README and datasheet.
+   * - E10
+     - The search bench at ss, 85 C gave 6.02 ns: a single miss decided late.
+     - moderate
+     - Smaller regenerative nfets and an output buffer with a low threshold (5.93 ns).
+     - search_delay_slow_hot.

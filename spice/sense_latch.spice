@@ -33,13 +33,13 @@ XM12 ref_drain ref tail VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 p
 XM13 ref_drain ref tail VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * regenerative pair, pfets short for speed since the input pair's gain divides their offset
-* The nfets are 0.72 um2, eight times the first cut: in the drawn core their spread came through to
-* the input at ff_hot (12.3 mV of sigma with 0.36 um2, 7.6 mV with these). The reference side pulls
-* its output up when ML is the higher input, so that output sets the flag.
+* The nfets give 2 % of the offset variance at ff_hot (sensitivity sum), so they are kept small. At
+* 1.6/0.45 their gates slowed a single miss with slow devices at 85 C past 6 ns. The reference side
+* pulls its output up when ML is the higher input, so that output sets the flag.
 XM14 missed matched ml_drain VDD sky130_fd_pr__pfet_01v8 w=3 l=0.18 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XM15 matched missed ref_drain VDD sky130_fd_pr__pfet_01v8 w=3 l=0.18 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XM16 missed matched VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.45 ad=0.464 as=0.464 pd=3.78 ps=3.78
-XM17 matched missed VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.45 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XM16 missed matched VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.3 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XM17 matched missed VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.3 ad=0.348 as=0.348 pd=2.98 ps=2.98
 
 * reset, minimum size
 * The pair's drains are only shorted together, not grounded. Grounding them made the decision
@@ -52,13 +52,10 @@ XM20 matched sae_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 * The set and reset devices are twice the first cut, since 10 fF of wire on q and q_b in the drawn
 * core made the latch the slowest step after the decision.
 * Each regenerative output drives the pfet next to VDD, so both see the same load.
-* A miss takes one gate more than a match to reach MATCH (q falls, then q_b rises), and a single miss
-* with slow devices hot decides latest, so the latch is skewed toward it: q's pull-up is a quarter of
-* q_b's, which takes gate load off q_b, and the output's pull-down is as strong as its pull-up. Only q
-* and q_b see the skew, and they move only when a row's decision changes, so it costs no search energy.
-* Every device keeps its drawn footprint, since a wider latch lengthened SAE_R and ARM_R.
+* The set-reset latch stays symmetric: with q's pull-up weaker than q_b's, it resolved ahead of a slow
+* decision and kicked the regenerative nodes, which moved the flip point.
 XM21 q_pull missed VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM22 q q_b q_pull VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM22 q q_b q_pull VDD sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM23 q missed VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM24 q q_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM25 q_b_pull matched VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -67,6 +64,8 @@ XM27 q_b matched VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 XM28 q_b q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * output buffer, about 0.1 ns into the bridge and 10 fF of wire at ss_cold
+* A miss reaches MATCH one gate later than a match (q falls, then q_b rises), so the buffer's
+* pull-down is as strong as its pull-up and its threshold sits low.
 XM29 MATCH q_b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM30 MATCH q_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.18 ad=0.435 as=0.435 pd=3.58 ps=3.58
 .ends sense_latch

@@ -28,7 +28,8 @@ XM11 ml_drain VSS tail VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=
 XM12 ref_drain VREF tail VDD sky130_fd_pr__pfet_01v8 w=5.6 l=0.5 ad=1.624 as=1.624 pd=11.78 ps=11.78
 XM13 ref_drain VREF tail VDD sky130_fd_pr__pfet_01v8 w=5.6 l=0.5 ad=1.624 as=1.624 pd=11.78 ps=11.78
 
-* regenerative pair and reset, as in a row
+* regenerative pair and reset as in a row, with nfets of 1.6/0.45 um, which keep the dummy's decision
+* behind the rows'
 XM14 missed matched ml_drain VDD sky130_fd_pr__pfet_01v8 w=3 l=0.18 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XM15 matched missed ref_drain VDD sky130_fd_pr__pfet_01v8 w=3 l=0.18 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XM16 missed matched VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.45 ad=0.464 as=0.464 pd=3.78 ps=3.78
