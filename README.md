@@ -48,50 +48,43 @@ The macro's figures come from the extracted core (Magic, capacitance only) insid
 the controller co-simulated in Icarus through ngspice's d_cosim, except where the table says schematic.
 They are from `signoff run signoff/cam.toml` and `signoff run signoff/cam_core.toml` as `make check` runs
 them (build/signoff/cam/report.json and build/signoff/cam_core/report.json), on the tree that this README
-describes. That run is the fresh-clone run of .ci/run on commit 1ad2a13 (2026-12-23); the commits after it
-change tools and documents only. Its figures match those of the run on commit e8aeac1 within 0.01 ns and
-1 mV, except the core's offset rows, which bisect one row at a time since then.
+describes. That run is the fresh-clone run of .ci/run on commit bae629b (2026-12-23); the commits after it
+change documents only.
 
 | Row | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
 | Function: wrong flags, address and hit bits, 1406 checks a run | 0 | 0 | tt | extracted core |
 | Function at every corner | 0 | 0 | all five | extracted core |
-| Search delay, search-line edge to last flag | 6 ns or less | 5.90 ns | ss_cold (worst) | extracted core |
-| Search delay, stretch | 4 ns or less | 5.90 ns, not met | ss_cold | extracted core |
+| Search delay, search-line edge to last flag | 6 ns or less | 5.83 ns | ss_cold (worst) | extracted core |
+| Search delay, stretch | 4 ns or less | 5.83 ns, not met | ss_cold | extracted core |
 | Matched minus single-miss ML at the sense | 80 mV or more | 517 mV | ff_hot (worst) | extracted core |
-| Latch offset sigma, untrimmed, 30 samples | 10 mV or less | 6.78 mV (mean +6.1 mV) | tt | schematic latch on a real row |
-| Core latch offset sigma, 30 samples | 10 mV or less | 12.5 mV, not met (11.0 mV at tt) | ff_hot (worst) | extracted core |
-| Core latch offset sigma of row 1, 30 samples | 10 mV or less | 10.9 mV, not met | ff_hot | extracted core |
-| Energy per search, analog supply | 12 pJ or less | 11.95 pJ | tt, 50 MHz | extracted core |
-| Energy per search, stretch | 6 pJ or less | 11.95 pJ, not met | tt | extracted core |
-| Standby current, clock stopped | 10 uA or less | 0.30 uA | ff_hot | extracted core |
-| Model delay against transistors | within 15% | -0.52% (4.11 ns against 4.13 ns) | ff_hot (worst) | model fitted from block decks of the extracted core |
+| Latch offset sigma, untrimmed, 30 samples | 10 mV or less | 6.55 mV (mean +5.7 mV) | tt | schematic latch on a real row |
+| Core latch offset sigma, 30 samples | 10 mV or less | 9.1 mV (7.5 mV at tt) | ff_hot (worst) | extracted core |
+| Core latch offset sigma of row 1, 30 samples | 10 mV or less | 11.5 mV, not met | ff_hot | extracted core |
+| Energy per search, analog supply | 12 pJ or less | 11.79 pJ | tt, 50 MHz | extracted core |
+| Energy per search, stretch | 6 pJ or less | 11.79 pJ, not met | tt | extracted core |
+| Standby current, clock stopped | 10 uA or less | 0.29 uA | ff_hot | extracted core |
+| Model delay against transistors | within 15% | -0.56% (4.07 ns against 4.09 ns) | ff_hot (worst) | model fitted from block decks of the extracted core |
 | Controller testbench failures, 496 checks | 0 | 0, with the search with VREF at 0 V flagged | | RTL on the model |
 | Controller outputs unknown after start-up | 0 | 0 | | RTL on the model |
 | Flow setup slack, slow and fast, 5% derate | 0 ns or more | 0.165 ns | slow | controller flow |
 | Flow hold slack, slow and fast, 5% derate | 0 ns or more | 0.147 ns | slow | controller flow |
 | Flow violations after routing | 0 | 0 | | controller flow |
 
-The status dummy compares VREF with ground since the run before this one (commit 7fa0deb), so that a
-search with VREF below its range is flagged (the note "Status: a search with VREF below its range is now
-flagged by FORCED"). Between the two runs the energy per search went from 11.81 pJ to 11.95 pJ and DONE's
-lead on the last flag grew by 0.08 ns to 0.18 ns; the other figures moved by less than 0.15 ns, 5 mV or
-0.15 points.
-
 Rows of the project's own, on the same runs:
 
 | Row | Limit | Figure | Corner |
 |---|---|---|---|
 | Every flag, FORCED, ADDR and HIT of the search bench, forced sense reads its match lines | 0 | 0 | all five |
-| DONE after the last MATCH edge | 0 ns or more | 0.20 ns (ff_hot) to 0.63 ns | all five |
-| Slowest decision, mean plus 3 sigma, 10 samples | 6 ns or less | 6.67 ns, not met | ss_cold |
-| Its margin, mean minus 3 sigma | 80 mV or more | 503 mV | ss_cold |
-| Its DONE lead, mean minus 3 sigma | 0 ns or more | 0.50 ns | ss_cold |
+| DONE after the last MATCH edge | 0 ns or more | 0.24 ns (ff_hot) to 0.71 ns | all five |
+| Slowest decision, mean plus 3 sigma, 10 samples | 6 ns or less | 6.09 ns, not met | ss_cold |
+| Its margin, mean minus 3 sigma | 80 mV or more | 496 mV | ss_cold |
+| Its DONE lead, mean minus 3 sigma | 0 ns or more | 0.56 ns | ss_cold |
 | Searches after a gated IBIAS source, right or flagged | 0 wrong | 0, the first 2 flagged | all five |
-| Slowest decision with slow devices at 85 C | 6 ns or less | 5.97 ns | ss, 85 C |
-| Its DONE lead | 0 ns or more | 0.50 ns | ss, 85 C |
+| Search delay of the search bench with slow devices at 85 C | 6 ns or less | 5.93 ns | ss, 85 C |
+| DONE lead of the one-search deck with slow devices at 85 C | 0 ns or more | 0.59 ns | ss, 85 C |
 
-The core is drawn by layout/cam_core.tcl: 136.7 um x 73.1 um, DRC clean in the kit's KLayout deck and in
+The core is drawn by layout/cam_core.tcl: 136.8 um x 73.1 um, DRC clean in the kit's KLayout deck and in
 Magic's full rules, and LVS clean against spice/cam_core.spice and its blocks (doc/cam_core_layout.md). The
 wake-up after a gated IBIAS source takes 2 cycles at every corner, and those two searches are flagged by
 FORCED; with the source on, the bias input draws 9.97 uA from the IBIAS pin in standby (ff_hot), which the
@@ -101,11 +94,13 @@ offset sigma. Rows not met, with their attempts, and parts not built yet stand i
 
 Four planted faults, each a patch that signoff applies to a copy of the project (tests/faults), were
 caught in that run. The sense latch with its tail device at the status dummy's quarter width (the core
-is redrawn from the patched netlist, so LVS still matches) let DONE rise 0.02 ns before the last flag
-with slow devices at 85 C. The replica source with its mirror devices at the enable switch's width,
-which slows the replica rate that the model fits, took the slowest decision there to 6.72 ns. A
-word-line enable registered at the rising edge instead of latched gave 162 failures in the controller
-testbench, and a missing via on the core's reference line failed LVS of cam_core.
+is redrawn from the patched netlist, so LVS still matches) took the slowest decision with slow devices
+at 85 C to 6.40 ns. Its other entry, on DONE's lead at that point, no longer catches it, since DONE now
+comes 0.08 ns after the slipped rows' last flag, and stands in signoff/pending as a listed miss. The
+replica source with its mirror devices at the enable switch's width, which slows the replica rate that
+the model fits, took the slowest decision there to 6.63 ns. A word-line enable registered at the rising
+edge instead of latched gave 162 failures in the controller testbench, and a missing via on the core's
+reference line failed LVS of cam_core.
 
 The co-simulated controller answers through bridges of 0.2 ns in every bench, while the flow gives
 CLK-to-output delays of up to 1.7 ns at its slow corner (word lines 0.84 ns, BLD 1.66 ns, ADDR, HIT and
@@ -146,7 +141,7 @@ make flow        # the controller through the kit's stock OpenROAD flow into bui
 make layout      # draws cam_core in Magic into build/layout/ (make layout-png redraws its picture)
 make check       # builds from source, runs the short tests and signoff on both configurations
 make crossings   # block benches at the crossings of the supply and temperature ranges (doc/crossings.md)
-make offset-sigma  # the sense latch's true offset sigma at tt, ss_cold and ff_hot, a sensitivity sum over every device
+make offset-sigma  # the sense latch's true offset sigma, a sensitivity sum over every device (ss_cold is refused, see the datasheet)
 ```
 
 The model bench fits the real-valued model at one corner and times it against the search bench, with
@@ -160,14 +155,15 @@ vbc_step_mv), which no row holds yet. `make check` runs signoff on the macro's
 configuration and on the core's side by side (tools/run_signoff takes the job counts from the cores and
 the memory); .ci/run calls it and prints signoff/pending, each stage's time and the CPU time.
 
-On a fresh clone of commit dda12dc with 8 cores and an empty HOME (2026-12-23), .ci/run took 22 minutes
-of wall time and 147 CPU minutes (144 user, 3 system): the short tests 2.5 minutes, then both
-configurations side by side, the macro's on 6 jobs and the core's on 2 (19 minutes). Commit 1ad2a13, whose
-circuits and benches are the same, held to 4 cores (`taskset -c 4-7 .ci/run`), took 47 minutes and 171
-CPU minutes, of which the core's offset rows took 38 minutes on their 2 jobs, since row 1's own row added 30 samples. On a
-2-core machine it would take about 75 to 85 minutes; that is an estimate from the CPU time, not a run.
-Two ways to shorten it failed and were taken back (the notes on the sign-off job counts and on the core
-offset bench's length).
+On a fresh clone of commit bae629b with 8 cores and an empty HOME (2026-12-23), .ci/run took 27 minutes
+of wall time and 187 CPU minutes (184 user, 3 system): the short tests 3.1 minutes, then both
+configurations side by side, the macro's on 6 jobs and the core's on 2 (24 minutes). That is over the
+150 CPU minutes aimed at. The CPU time of a run moves with the machine's load: the model bench's search
+took 258 to 290 s of CPU in this run, 219 to 231 s when its five corners ran alone on the same machine
+the same day, and 193 to 209 s in runs of 2026-12-22. The row search_delay_slow_hot adds one search run
+of about 4 minutes to the 141 CPU minutes of the run on commit c1d7f1f. On a 2-core machine it would
+take about 95 minutes; that is an estimate from the CPU time, not a run. Two ways to shorten it failed
+and were taken back (the notes on the sign-off job counts and on the core offset bench's length).
 
 ## Layout of the repository
 

@@ -10,7 +10,7 @@ layout/core_bias.tcl, which the script sources.
 ![cam_core](cam_core_layout.png)
 
 The picture was made by `make layout-png` from the layout that layout/cam_core.tcl draws with the circuit
-of this tree (136.7 um x 73.1 um).
+of this tree (136.8 um x 73.1 um).
 
 ## Floorplan
 
@@ -83,7 +83,7 @@ before its regenerative nfets grew to 0.72 um2 and before the bias cell gained i
 |---|---|
 | DRC, the kit's KLayout deck and Magic's full rules | no errors |
 | LVS against spice/cam_core.spice and its blocks | match |
-| Area | 9992 um2 (136.7 um x 73.1 um) |
+| Area | 9996 um2 (136.8 um x 73.1 um) |
 | Planted fault (reference capacitor's via left out) | caught by LVS |
 
 | Corner | Offset sigma, row 0 (limit 10 mV) | Mean offset, row 0 | Sigma, row 1 | Mean, row 1 |
@@ -95,9 +95,9 @@ before its regenerative nfets grew to 0.72 um2 and before the bias cell gained i
 The sign-off row holds row 0 only. Each figure comes from 30 fixed seeds, and a sigma of 30 samples
 spreads by about 13 % on its own. Another 60 seeds at ff_hot gave 9.66 mV for row 0 and 10.33 mV for row 1,
 so the true sigma at ff_hot is close to the limit. The note on the offset sigma's draws has the details.
-With the current circuit the run gives 10.9 mV (tt), 8.9 mV (ss_cold) and 12.4 mV (ff_hot) for row 0, over
-the limit at two corners; the row stands open in signoff/pending, and the note on the latch's offset and
-the energy limit gives the attempts.
+With the current circuit the run gives 7.5 mV (tt), 5.9 mV (ss_cold) and 9.1 mV (ff_hot) for row 0, and
+11.5 mV for row 1 at ff_hot, over the limit; row 1's row stands open in signoff/pending. The latch's true
+sigma at ff_hot is 10.47 mV (the datasheet's sensitivity sum), so row 0's draw passes by luck.
 
 Wire capacitance of the core's nets from the extraction, and the devices' own capacitance at the bench's
 reset point (arm and sense low, latch tail off), from the kit's models at tt:

@@ -87,41 +87,41 @@ delay_error_pct, 100 (model - transistor) / transistor, signed, then both delays
 the CPU time of the run.
 
 The model applies the drawn latch's law to all 16 rows, while the macro's rows 2 to 15 have schematic
-latches that decide 0.3 to 0.45 ns sooner at tt. The slowest flag of the search bench comes from rows 0 and
+latches that decide 0.3 to 0.4 ns sooner at tt. The slowest flag of the search bench comes from rows 0 and
 1 in the model and in the transistors, so delay_ns is unaffected, but a search in which only rows 2 to 15
-change reads later in the model (cycle 1: 5.76 ns against 5.15 ns at ss_cold).
+change reads later in the model (cycle 1: 5.68 ns against 5.11 ns at ss_cold).
 
 ## Results
 
-Runs of `signoff sim signoff/cam.toml model --corner NAME` on 22 December 2026:
+Runs of `signoff sim signoff/cam.toml model -j 5` on 23 December 2026, five corners side by side on 8
+cores, on the tree of the README's sign-off run (commit bae629b, which gave the same delays and fits):
 
 | Corner | Model delay | Transistor delay | Error | Search bench CPU | Block decks CPU | Whole run CPU |
 |---|---|---|---|---|---|---|
-| tt | 4.813 ns | 4.829 ns | -0.32% | 193 s | 44 s | 238 s |
-| ss_cold | 5.896 ns | 5.904 ns | -0.14% | 201 s | 46 s | 249 s |
-| ff_hot | 4.112 ns | 4.139 ns | -0.65% | 209 s | 47 s | 258 s |
-| sf_hot | 5.335 ns | 5.351 ns | -0.29% | 201 s | 49 s | 253 s |
-| fs_cold | 5.347 ns | 5.335 ns | +0.22% | 201 s | 46 s | 250 s |
+| tt | 4.757 ns | 4.767 ns | -0.22% | 219 s | 57 s | 278 s |
+| ss_cold | 5.817 ns | 5.826 ns | -0.15% | 226 s | 57 s | 285 s |
+| ff_hot | 4.069 ns | 4.092 ns | -0.56% | 231 s | 52 s | 285 s |
+| sf_hot | 5.265 ns | 5.282 ns | -0.32% | 222 s | 55 s | 279 s |
+| fs_cold | 5.282 ns | 5.271 ns | +0.21% | 223 s | 56 s | 282 s |
 
-The whole run adds the controller's and the model's compiles and the model's run, a few seconds. Each
-corner took 3.2 to 3.5 minutes of wall time, the length of the search bench.
+The whole run adds the controller's and the model's compiles and the model's run, a few seconds.
 
 Fitted parameters, delays in ns:
 
 | Parameter | tt | ss_cold | ff_hot | sf_hot | fs_cold |
 |---|---|---|---|---|---|
-| i_row (uA) | 16.73 | 15.54 | 17.33 | 15.85 | 15.95 |
-| c_ml (fF) | 77.5 | 80.1 | 73.3 | 73.1 | 80.4 |
-| r_stack (kohm) | 4.51 | 5.44 | 4.10 | 5.00 | 5.11 |
+| i_row (uA) | 16.74 | 15.54 | 17.41 | 15.85 | 15.94 |
+| c_ml (fF) | 77.6 | 80.1 | 73.6 | 73.1 | 80.4 |
+| r_stack (kohm) | 4.51 | 5.44 | 4.08 | 5.00 | 5.11 |
 | replica_ratio | 0.575 | 0.567 | 0.583 | 0.587 | 0.559 |
-| d_start | 0.989 | 1.131 | 0.858 | 1.140 | 1.084 |
+| d_start | 0.989 | 1.132 | 0.858 | 1.140 | 1.084 |
 | d_sl | 0.200 | 0.287 | 0.154 | 0.228 | 0.243 |
 | d_sl_fall | 0.232 | 0.360 | 0.168 | 0.281 | 0.273 |
-| d_det | 1.502 | 1.860 | 1.284 | 1.681 | 1.606 |
-| d_latch | 0.875 | 1.355 | 0.625 | 1.151 | 1.076 |
-| d_latch_fall | 0.937 | 1.391 | 0.696 | 1.193 | 1.119 |
-| tau_latch | 0.118 | 0.125 | 0.079 | 0.140 | 0.120 |
-| d_forced | 0.881 | 1.293 | 0.662 | 1.079 | 1.068 |
-| d_status | 0.220 | 0.453 | 0.120 | 0.307 | 0.259 |
-| d_clear | 0.826 | 1.325 | 0.591 | 1.035 | 1.021 |
+| d_det | 1.503 | 1.859 | 1.287 | 1.680 | 1.605 |
+| d_latch | 0.852 | 1.332 | 0.626 | 1.134 | 1.052 |
+| d_latch_fall | 0.877 | 1.311 | 0.650 | 1.123 | 1.053 |
+| tau_latch | 0.103 | 0.117 | 0.077 | 0.132 | 0.109 |
+| d_forced | 0.881 | 1.292 | 0.662 | 1.078 | 1.068 |
+| d_status | 0.391 | 0.708 | 0.253 | 0.514 | 0.482 |
+| d_clear | 0.793 | 1.264 | 0.559 | 0.962 | 0.985 |
 | d_reset | 0.713 | 1.041 | 0.540 | 0.825 | 0.910 |
