@@ -257,10 +257,10 @@ Review of the drawn core and the whole macro
 The landed tree with the drawn core was run again and read as a design review: a clean-clone CI run, the
 energy deck with the rows' latch wire, the search deck with the detector, bias and latch nodes saved, ten
 mismatch seeds at ss_cold, each latch device's offset sensitivity, the core's extraction net by net, and
-planted errors in copies of the measurement scripts. Its cases are E1 to E9, and E10 came later. Several
-of their fixes form the second cut of the row periphery, which was built but missed the energy and delay
-limits once drawn (the note "Row tile: the second cut missed the energy and delay limits once drawn");
-those cases stay open here, and signoff/pending says so.
+planted errors in copies of the measurement scripts. Its cases are E1 to E9, and E10 and E11 came later.
+Several of their fixes form the second cut of the row periphery, which was built but missed the energy
+and delay limits once drawn (the note "Row tile: the second cut missed the energy and delay limits once
+drawn"); those cases stay open here, and signoff/pending says so.
 
 .. list-table::
    :header-rows: 1
@@ -283,8 +283,8 @@ those cases stay open here, and signoff/pending says so.
      - serious
      - Open in the macro. `make offset-sigma` (tools/offset_sigma.py) now gives the true sigma as a
        sensitivity sum over every device. A double-tail latch reached 5.5 to 6.4 mV on the schematic.
-     - core_offset_sigma, and core_offset_sigma_row1 in signoff/pending; `make offset-sigma`, with its
-       figures in the datasheet.
+     - core_offset_sigma, and core_offset_sigma_row1 and sense_latch_offset in signoff/pending;
+       `make offset-sigma`, with its figures in the datasheet.
    * - E3
      - The core's offset bench bisected both rows in one run, and row 1 was judged nowhere.
      - serious
@@ -334,3 +334,8 @@ those cases stay open here, and signoff/pending says so.
      - moderate
      - Smaller regenerative nfets and an output buffer with a low threshold (5.93 ns).
      - search_delay_slow_hot.
+   * - E11
+     - Documents called the latch offset row met, from a low draw, and gave no load for MATCH and DONE.
+     - moderate
+     - They give the latch's true sigma beside its seeds' figure, and the loads timed into.
+     - README and datasheet; sense_latch_offset in signoff/pending.

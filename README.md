@@ -49,7 +49,7 @@ the controller co-simulated in Icarus through ngspice's d_cosim, except where th
 They are from `signoff run signoff/cam.toml` and `signoff run signoff/cam_core.toml` as `make check` runs
 them (build/signoff/cam/report.json and build/signoff/cam_core/report.json), on the tree that this README
 describes. That run is the fresh-clone run of .ci/run on commit bae629b (2026-12-23); the commits after it
-change documents only.
+change documents and add a row of the project's own to signoff/pending.
 
 | Row | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
@@ -58,7 +58,7 @@ change documents only.
 | Search delay, search-line edge to last flag | 6 ns or less | 5.83 ns | ss_cold (worst) | extracted core |
 | Search delay, stretch | 4 ns or less | 5.83 ns, not met | ss_cold | extracted core |
 | Matched minus single-miss ML at the sense | 80 mV or more | 517 mV | ff_hot (worst) | extracted core |
-| Latch offset sigma, untrimmed, 30 samples | 10 mV or less | 6.55 mV (mean +5.7 mV) | tt | schematic latch on a real row |
+| Latch offset sigma, untrimmed, 30 samples | 10 mV or less | 6.55 mV (mean +5.7 mV) on this bench's seeds, not met by the latch: its true sigma is 9.14 mV at tt and 10.47 mV at ff_hot (sensitivity sum), and the same bench at ff_hot gave 10.8 mV on another seed set | tt | schematic latch on a real row |
 | Core latch offset sigma, 30 samples | 10 mV or less | 9.1 mV (7.5 mV at tt) | ff_hot (worst) | extracted core |
 | Core latch offset sigma of row 1, 30 samples | 10 mV or less | 11.5 mV, not met | ff_hot | extracted core |
 | Energy per search, analog supply | 12 pJ or less | 11.79 pJ | tt, 50 MHz | extracted core |
@@ -85,12 +85,13 @@ Rows of the project's own, on the same runs:
 | DONE lead of the one-search deck with slow devices at 85 C | 0 ns or more | 0.59 ns | ss, 85 C |
 
 The core is drawn by layout/cam_core.tcl: 136.8 um x 73.1 um, DRC clean in the kit's KLayout deck and in
-Magic's full rules, and LVS clean against spice/cam_core.spice and its blocks (doc/cam_core_layout.md). The
-wake-up after a gated IBIAS source takes 2 cycles at every corner, and those two searches are flagged by
-FORCED; with the source on, the bias input draws 9.97 uA from the IBIAS pin in standby (ff_hot), which the
-standby row, read on VDDA, does not count. The sense latch's input-referred noise is an estimate from
-.noise (benches/blocks/latch_noise_tb.sp), 1.1 mV rms at tt and 1.4 mV at ss_cold, beside 6.8 mV of
-offset sigma. Rows not met, with their attempts, and parts not built yet stand in signoff/pending.
+Magic's full rules, and LVS clean against spice/cam_core.spice and its blocks (doc/cam_core_layout.md).
+The wake-up after a gated IBIAS source takes 2 cycles at every corner, and those two searches are flagged
+by FORCED; with the source on, the bias input draws 9.97 uA from the IBIAS pin in standby (ff_hot), which
+the standby row, read on VDDA, does not count. The sense latch's input-referred noise is an estimate from
+.noise (benches/blocks/latch_noise_tb.sp), 1.1 mV rms at tt and 1.4 mV at ss_cold, beside an offset sigma
+of about 9 to 10.5 mV (sensitivity sum). Rows not met, with their attempts, and parts not built yet stand
+in signoff/pending.
 
 Four planted faults, each a patch that signoff applies to a copy of the project (tests/faults), were
 caught in that run. The sense latch with its tail device at the status dummy's quarter width (the core
@@ -121,7 +122,8 @@ the VREF range, the energy and standby split by block and the controller's size.
 | KEY[15:0] | in | Into the search-line drivers; changes at the falling edge |
 | IBIAS | in | 10 uA sunk into the macro, also while the clock is stopped; after the source has been gated off, the first two searches are flagged as forced |
 | VREF | in | Sense reference, 0.20 V, decoupled on chip by 2 pF |
-| MATCH[15:0] | out | Latched flags, valid from the search delay after the falling edge to the next sense |
+| MATCH[15:0] | out | Latched flags, valid from the search delay after the falling edge to the next sense; timed into 5 fF each, the benches' load |
+| DONE | inside the macro | Flags-latched status from the analog array to the controller, which registers its inverse as FORCED; timed into the controller's input alone, with 2 fF of wire |
 | ADDR[3:0], HIT | out | Lowest matching row and any match, registered at the rising edge after the search |
 | FORCED | out | Registered with ADDR and HIT: 1 when the flags were not latched by that rising edge, so ADDR and HIT are invalid |
 | VDDA, VDDD, VSS | supply | Analog blocks on VDDA, controller on VDDD, 1.62 to 1.98 V |

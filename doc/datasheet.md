@@ -26,7 +26,8 @@ marks searches whose flags were not latched in time.
 | KEY[15:0] | in | Search key, straight into the search-line drivers. It may change at the falling edge. |
 | IBIAS | in | Bias current, 10 uA sunk into the macro from a current source. It is drawn in every phase. |
 | VREF | in | Sense reference, 0.20 V nominal, decoupled on chip by 2 pF. |
-| MATCH[15:0] | out | Latched flags, one per word, from the analog array. |
+| MATCH[15:0] | out | Latched flags, one per word, from the analog array. Timed into 5 fF each, the benches' load. |
+| DONE | inside the macro | Flags-latched status from the analog array to the controller, which registers its inverse as FORCED. Timed into the controller's input alone, with 2 fF of wire. |
 | ADDR[3:0], HIT | out | Lowest matching word and any match, registered at the rising edge after the search. |
 | FORCED | out | Registered with ADDR and HIT. When 1, the flags were not latched by that rising edge, and ADDR and HIT are invalid. |
 | VDDA, VDDD, VSS | supply | Analog supply and controller supply, both 1.62 to 1.98 V. |
@@ -94,7 +95,7 @@ clone of commit bae629b on 2026-12-23 (`make check`, both configurations).
 | Search delay (ns) | 6 or less | 4.77 | 5.83 | 4.09 | 5.28 | 5.27 | extracted core |
 | Search delay, stretch goal (ns) | 4 or less | 4.77 | 5.83 | 4.09 | 5.28 | 5.27 | extracted core, not met |
 | Matched minus single-miss ML at the sense (mV) | 80 or more | 534 | 546 | 517 | 569 | 521 | extracted core |
-| Latch offset sigma, 30 samples (mV) | 10 or less | 6.55 (mean +5.7) | | | | | schematic latch on a real row |
+| Latch offset sigma, 30 samples (mV) | 10 or less | 6.55 (mean +5.7) on this bench's seeds; true sigma 9.14 | | true sigma 10.47; 10.8 on another seed set | | | schematic latch on a real row; not met by the latch |
 | Latch offset sigma of the drawn core, row 0, 30 samples (mV) | 10 or less | 7.5 (mean +2.0) | 5.9 (mean +1.9) | 9.1 (mean +4.2) | | | extracted core |
 | Latch offset sigma of the drawn core, row 1, 30 samples (mV) | 10 or less | | | 11.5 (mean -2.4) | | | extracted core, not met |
 | Energy per search, 50 MHz, random keys (pJ) | 12 or less | 11.79 | | | | | extracted core |
@@ -316,13 +317,14 @@ These stand in signoff/pending, each with its reason and attempts:
 
 | Item | Figure | Limit |
 |---|---|---|
+| Latch offset sigma of the sense latch of every row, true sigma from the sensitivity sum | 10.47 mV at ff_hot | 10 mV |
 | Latch offset sigma of the drawn core, row 1 (cam_core's own row) | 11.5 mV at ff_hot | 10 mV |
 | Slowest decision under mismatch, mean plus 3 sigma, 10 samples at ss_cold (a row of the project's own) | 6.09 ns | 6 ns |
 | The planted slip of the latch's tail, on DONE's lead with slow devices at 85 C | DONE 0.08 ns after the last flag, not caught | caught |
 | Search delay, stretch goal | 5.83 ns at ss_cold | 4 ns |
 | Energy per search, stretch goal | 11.79 pJ at tt | 6 pJ |
 
-The drawn core's wiring is what both unmet rows have in common. On the schematic the latch offset
-sigma was 6.8 mV and the slowest decision 4.65 ns, and a larger latch input pair or faster core stages
-each close one row but put the search energy over its 12 pJ limit. A tighter core layout, with shorter
-sense and arm lines and smaller latch nodes, is the fix that helps all three.
+The drawn core's wiring sets the slowest decision under mismatch, which took 4.65 ns on the schematic.
+Faster core stages close that row but put the search energy over its 12 pJ limit, and a tighter core
+layout, with shorter sense and arm lines and smaller latch nodes, is the fix. The offset comes from the
+latch itself, as the sensitivity sum above shows, and needs gain ahead of the regeneration.
